@@ -1,0 +1,135 @@
+guardoff self-test and retest on the 1 MHz test clock
+* ------------------------------------------------------------------------------
+* selftest.sp                    macro self-test and retest with the sequencer
+* ------------------------------------------------------------------------------
+
+.include cells/guardoff.spice
+
+.param tclk  = 1u
+.param tslow = 1m
+.param tedge = 5n
+
+* ------------------------------------------------------------------------------
+* Supply, inputs and the macro
+* ------------------------------------------------------------------------------
+
+* supply ramp, vneg starts at 0 V
+vdd vdd 0 pwl(0 0 5u {vdd})
+
+* test clock after power-up, 1 kHz clock running throughout
+vclk  clk_src  0 pulse(0 {vdd} 6.5u {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclk  clk_src  clk_test 1k
+vslow slow_src 0 pulse(0 {vdd} 2u {tedge} {tedge} {tslow/2-tedge} {tslow})
+rslow slow_src clk_slow 1k
+
+* reference and sleep, asleep from power-up so the footer gate loads vneg
+vref  ref_src   0 0.35
+rref  ref_src   vref 1k
+vslp  sleep_src 0 pwl(0 0 5u {vdd})
+rslp  sleep_src sleep 1k
+
+* footer drain held near vdd
+xtie vdd vvss 0 sky130_fd_pr__res_high_po w=0.35 l=10            $ about 9 k, carries only footer leakage
+
+xdut vdd 0 vvss sleep clk_slow clk_test vref test_sel test_clear flag vneg vgate guardoff
+
+* ------------------------------------------------------------------------------
+* Sequencer
+* ------------------------------------------------------------------------------
+
+* kit inverter, the size of an hd inv_1
+.subckt st_inv vdd vss in out
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+.ends st_inv
+
+* input buffers on the tester clock and on flag
+xci1 vdd 0 clk_test clk_b   st_inv
+xci2 vdd 0 clk_b    clk_in  st_inv
+xfi1 vdd 0 flag     flag_b  st_inv
+xfi2 vdd 0 flag_b   flag_in st_inv
+
+* The bridges stand for the sequencer's own flops, so each drives or reads a kit inverter.
+* Their thresholds are equal because an unknown level in between would make a second clock edge.
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model to_analog  dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+.model sequencer  d_cosim simulation="ivlng" sim_args=["$ROOT/build/selftest_cosim.vvp"] delay=0.3n
+
+ain  [clk_in flag_in] [dclk dflag] to_digital
+aseq [dclk dflag]
++    [den dsel dclr ddone dfin dfp drp
++     dfc8 dfc7 dfc6 dfc5 dfc4 dfc3 dfc2 dfc1 dfc0
++     drc8 drc7 drc6 drc5 drc4 drc3 drc2 drc1 drc0] sequencer
+aout [den dsel dclr ddone dfin dfp drp
++     dfc8 dfc7 dfc6 dfc5 dfc4 dfc3 dfc2 dfc1 dfc0
++     drc8 drc7 drc6 drc5 drc4 drc3 drc2 drc1 drc0]
++    [test_en sel_q clear_q done fin fp rp
++     fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0
++     rc8 rc7 rc6 rc5 rc4 rc3 rc2 rc1 rc0] to_analog
+
+* output buffers into the macro
+xso1 vdd 0 sel_q   sel_b      st_inv
+xso2 vdd 0 sel_b   test_sel   st_inv
+xco1 vdd 0 clear_q clear_b    st_inv
+xco2 vdd 0 clear_b test_clear st_inv
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save v(vdd) v(vneg) v(xdut.n1) v(xdut.n2) v(flag) v(test_en) v(test_sel) v(test_clear)
++ v(done) v(fin) v(fp) v(rp)
++ v(fc8) v(fc7) v(fc6) v(fc5) v(fc4) v(fc3) v(fc2) v(fc1) v(fc0)
++ v(rc8) v(rc7) v(rc6) v(rc5) v(rc4) v(rc3) v(rc2) v(rc1) v(rc0)
+
+* The tester program ends the run once the retest is done. Both tests timing out take 720 us.
+stop when v(fin) > 0.9
+tran 5n 720u 0 20n
+
+* results from the bridged outputs
+let last = length(time) - 1
+let half = v(vdd)[last] / 2
+let cycles_first = 0
+let cycles_retest = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8
+  let cycles_first = cycles_first + weight * (v(fc$bit)[last] gt half)
+  let cycles_retest = cycles_retest + weight * (v(rc$bit)[last] gt half)
+  let weight = weight * 2
+end
+let pass_first = (v(fp)[last] gt half) * (v(fin)[last] gt half)
+let pass_retest = (v(rp)[last] gt half) * (v(fin)[last] gt half)
+let pass = pass_first * pass_retest
+
+* A test that latched no count had no flag within 256 cycles (or a stuck flag), so it
+* is taken as 257 here rather than 0, which would meet the cycle limit.
+let counted_first = cycles_first + 257 * (cycles_first eq 0)
+let counted_retest = cycles_retest + 257 * (cycles_retest eq 0)
+let cycles = max(counted_first, counted_retest)
+
+* vneg as the retest starts
+meas tran vneg_retest find v(vneg) when v(test_en)=0.9 rise=2
+let vneg_retest_mv = vneg_retest * 1000
+
+* worst stage-node drop below vneg in regulation on the test clock, from the first result
+* to the retest
+meas tran t_first_done when v(done)=0.9 rise=1
+meas tran t_retest when v(test_en)=0.9 rise=2
+let window = (time ge t_first_done) * (time le t_retest)
+let drop1 = (v(vneg) - v(xdut.n1)) * window - (1 - window)
+let drop2 = (v(vneg) - v(xdut.n2)) * window - (1 - window)
+let pump_forward_mv = max(vecmax(drop1), vecmax(drop2)) * 1000
+
+echo "pass = $&pass"
+echo "cycles = $&cycles"
+echo "pass_first = $&pass_first"
+echo "pass_retest = $&pass_retest"
+echo "cycles_first = $&cycles_first"
+echo "cycles_retest = $&cycles_retest"
+echo "vneg_retest_mv = $&vneg_retest_mv"
+echo "pump_forward_mv = $&pump_forward_mv"
+.endc
+
+.end

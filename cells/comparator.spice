@@ -1,0 +1,128 @@
+* ------------------------------------------------------------------------------
+* comparator.spice               flying-capacitor StrongARM comparator
+* ------------------------------------------------------------------------------
+
+.subckt comparator vdd vss vneg vnh vref sn snb strobe flag
+
+* ------------------------------------------------------------------------------
+* Sampling network
+* ------------------------------------------------------------------------------
+
+* flying capacitor, top sampled to vref, bottom stepped from vss to vneg
+xcfly   top    bottom  sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1           $ about 1 pF
+xs1     vref   snb top    vneg sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ small, low injection
+xs2     bottom snb vss    vneg sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ long, leaks vss into vneg
+xs3     bottom sn  vneg   vneg sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ holds bottom against kickback
+
+* dummy capacitor, top sampled to vss, bottom held on vss
+xcdummy dtop   dbottom sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1           $ matches xcfly
+xd1     vss    snb dtop   vneg sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ matches xs1
+xd2     dbottom snb vss   vneg sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ matches xs2
+xd3     dbottom sn  vss   vneg sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ matches xs3
+
+* tub of the six switches, p-well on vneg, deep n-well on vss
+* The kit's pw2dn diode gives nA to uA of false current in transient at a steady bias (its series
+* resistance scales to about 1e-11 Ohm), so the junction is an off nfet with the tub area on its drain.
+xtub    vss    vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4
++ ad=72 as=0 pd=36 ps=0                                                       $ tub about 72 um2
+
+* ------------------------------------------------------------------------------
+* StrongARM
+* ------------------------------------------------------------------------------
+
+* The StrongARM runs from vnh, not vdd. Its inputs sit near vneg + vref, so the input pair then sees
+* at most VDD - vref, where a vdd supply would give it VDD + 0.1 V at the end of the strobe.
+
+* strobe inverter
+xsip    strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26                                           $ fast enough to follow the strobe edge
+xsin    strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ long, off all period
+
+* tail switch
+xtail   tail   strobe_b vnh vnh sky130_fd_pr__pfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ slow turn-on, less kickback
+
+* input pair
+xin1    pfly   top    tail vnh sky130_fd_pr__pfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                                             $ 4 um2 for mismatch
+xin2    pdummy dtop   tail vnh sky130_fd_pr__pfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                                             $ 4 um2 for mismatch
+
+* cross-coupled pair
+xcp1    outfly   outdummy pfly   vnh sky130_fd_pr__pfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ latch offset under input gain
+xcp2    outdummy outfly   pdummy vnh sky130_fd_pr__pfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ latch offset under input gain
+xcn1    outfly   outdummy vss    vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ lvt for headroom at 1.62 V
+xcn2    outdummy outfly   vss    vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ lvt for headroom at 1.62 V
+
+* reset switches
+xrs1    pfly     strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrs2    pdummy   strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrs3    outfly   strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrs4    outdummy strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* n-well of the StrongARM pMOS on vnh
+xwell   vss    vnh     sky130_fd_pr__model__parasitic__diode_ps2dn area=120 perim=46
+
+* ------------------------------------------------------------------------------
+* Output latch
+* ------------------------------------------------------------------------------
+
+* The outputs both rise to about Vtn before one falls back, so they pass through inverters
+* (threshold near VDD/2) before they reach the NAND latch.
+
+* set and reset inverters
+xsetp   set_b   outfly   vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsetn   set_b   outfly   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xresp   reset_b outdummy vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xresn   reset_b outdummy vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* NAND latch, hold = 1 after a set
+xh1p1   hold    set_b    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh1p2   hold    hold_b   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh1n1   hold    set_b    h1  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh1n2   h1      hold_b   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh2p1   hold_b  reset_b  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh2p2   hold_b  hold     vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh2n1   hold_b  reset_b  h2  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh2n2   h2      hold     vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* flag buffer
+xfp     flag    hold_b   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26                                           $ drives clockgen and the pad
+xfn     flag    hold_b   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+.include comparator_wires.spice
+
+.ends comparator
