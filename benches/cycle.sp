@@ -50,6 +50,11 @@ vdd_d dd_src 0 pwl(0 0 {tdom-50n} 0 {tdom-49n} {vdd} {tdom+50n} {vdd} {tdom+51n}
 + {tdom+650n} {vdd} {tdom+651n} 0)
 rdd dd_src dom_d 1k
 
+* Breakpoints every 2.5 ns while the domain runs: with the 20 us maximum step the shift
+* register's flip-flops lost bits.
+vtick tick 0 pulse(0 1 {tdom-100n} 0.5n 0.5n 1n 2.5n 720)
+rtick tick 0 1meg
+
 .control
 set num_threads=1
 save v(vvss) v(dom_q) v(dom_clk) v(dom_d)
@@ -60,7 +65,10 @@ tran 1u 87m 0 20u
 * Start-up
 * ------------------------------------------------------------------------------
 
-meas tran t_flag when v(flag)=0.9 rise=1
+* The comparator latch powers up at random, so start-up runs to the first flag after the
+* first pump cycle.
+meas tran t_pump when v(xdut.phi2)=0.9 rise=1
+meas tran t_flag when v(flag)=0.9 rise=1 from=$&t_pump
 let startup_cycles = floor(t_flag / 1m)
 let phase_startup = startup_cycles le 256
 

@@ -79,12 +79,16 @@ xco2 vdd 0 clear_b test_clear st_inv
 
 .control
 set num_threads=1
-save v(vdd) v(vneg) v(xdut.n1) v(xdut.n2) v(flag) v(test_en) v(test_sel) v(test_clear)
-+ v(done) v(fin) v(fp) v(rp)
+
+* XSPICE devices make ngspice cut trtol to 1, which made this run four times longer. 7 is
+* the value that the purely analog benches run with.
+set xtrtol=7
+
+save v(vdd) v(vneg) v(xdut.n1) v(xdut.n2) v(test_en) v(done) v(fin) v(fp) v(rp)
 + v(fc8) v(fc7) v(fc6) v(fc5) v(fc4) v(fc3) v(fc2) v(fc1) v(fc0)
 + v(rc8) v(rc7) v(rc6) v(rc5) v(rc4) v(rc3) v(rc2) v(rc1) v(rc0)
 
-* The tester program ends the run once the retest is done. Both tests timing out take 720 us.
+* The tester program ends the run once the retest is done, or once the first test fails.
 stop when v(fin) > 0.9
 tran 5n 720u 0 20n
 
@@ -109,27 +113,27 @@ let counted_first = cycles_first + 257 * (cycles_first eq 0)
 let counted_retest = cycles_retest + 257 * (cycles_retest eq 0)
 let cycles = max(counted_first, counted_retest)
 
-* vneg as the retest starts
-meas tran vneg_retest find v(vneg) when v(test_en)=0.9 rise=2
-let vneg_retest_mv = vneg_retest * 1000
-
-* worst stage-node drop below vneg in regulation on the test clock, from the first result
-* to the retest
-meas tran t_first_done when v(done)=0.9 rise=1
-meas tran t_retest when v(test_en)=0.9 rise=2
-let window = (time ge t_first_done) * (time le t_retest)
-let drop1 = (v(vneg) - v(xdut.n1)) * window - (1 - window)
-let drop2 = (v(vneg) - v(xdut.n2)) * window - (1 - window)
-let pump_forward_mv = max(vecmax(drop1), vecmax(drop2)) * 1000
-
 echo "pass = $&pass"
 echo "cycles = $&cycles"
 echo "pass_first = $&pass_first"
 echo "pass_retest = $&pass_retest"
 echo "cycles_first = $&cycles_first"
 echo "cycles_retest = $&cycles_retest"
-echo "vneg_retest_mv = $&vneg_retest_mv"
-echo "pump_forward_mv = $&pump_forward_mv"
+
+* vneg as the retest starts, and the worst stage-node drop below vneg in regulation on the
+* test clock, from the first result to the retest
+if pass_first
+  meas tran t_first_done when v(done)=0.9 rise=1
+  meas tran t_retest when v(test_en)=0.9 rise=2
+  meas tran vneg_retest find v(vneg) at=t_retest
+  let vneg_retest_mv = vneg_retest * 1000
+  let window = (time ge t_first_done) * (time le t_retest)
+  let drop1 = (v(vneg) - v(xdut.n1)) * window - (1 - window)
+  let drop2 = (v(vneg) - v(xdut.n2)) * window - (1 - window)
+  let pump_forward_mv = max(vecmax(drop1), vecmax(drop2)) * 1000
+  echo "vneg_retest_mv = $&vneg_retest_mv"
+  echo "pump_forward_mv = $&pump_forward_mv"
+end
 .endc
 
 .end

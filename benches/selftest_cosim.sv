@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 module selftest_cosim #(
-    parameter int POWER_UP = 10,
+    parameter int POWER_UP = 4,
     parameter int HOLD     = 10,
-    parameter int LOW      = 5,
+    parameter int LOW      = 3,
     parameter int TIMEOUT  = 320
 ) (
     input  logic       clk_test,
@@ -69,13 +69,16 @@ module selftest_cosim #(
         $fflush;
         wait_result(first_pass, first_count);
 
-        repeat (HOLD) @(posedge clk_test);
-        @(negedge clk_test) test_en = 1'b0;
-        repeat (LOW) @(posedge clk_test);
-        @(negedge clk_test) test_en = 1'b1;
-        $display("selftest_cosim: test_en high at %0.1f us", $realtime / 1000.0);
-        $fflush;
-        wait_result(retest_pass, retest_count);
+        // A failed first test leaves no regulated vneg to retest from, so the run ends there.
+        if (first_pass) begin
+            repeat (HOLD) @(posedge clk_test);
+            @(negedge clk_test) test_en = 1'b0;
+            repeat (LOW) @(posedge clk_test);
+            @(negedge clk_test) test_en = 1'b1;
+            $display("selftest_cosim: test_en high at %0.1f us", $realtime / 1000.0);
+            $fflush;
+            wait_result(retest_pass, retest_count);
+        end
 
         repeat (2) @(posedge clk_test);
         finished = 1'b1;

@@ -19,7 +19,7 @@ xdom vddd 0 vvss dd dclk drst dq domain
 * measurement so that the domain's own leakage can be read with the footer on
 xfref vvssr gref 0 footer
 xdref vddr 0 vvssr dd dclk drst dqr domain
-Vgref gref_src 0 pwl(0 0 7m 0 7.001m {vdd})
+Vgref gref_src 0 pwl(0 0 5m 0 5.001m {vdd})
 Rgref gref_src gref 1k
 
 * sleep held, test inputs low, tester clock idle
@@ -33,7 +33,7 @@ Vtclk tclk_src 0 0
 Rtclk tclk_src clk_test 1k
 
 * 1 kHz clock, high for the first half, rising edges on whole milliseconds
-Vclk clk_src 0 pulse({vdd} 0 0.5m 1u 1u 0.5m 1m)
+Vclk clk_src 0 pulse({vdd} 0 0.5m 10n 10n 0.5m 1m)
 Rclk clk_src clk_slow 1k
 
 * reference voltage through its source impedance
@@ -50,16 +50,17 @@ Vdd0  dd_src 0 0
 Rdd0  dd_src dd 1k
 
 * charge step into vneg after the last quiet period, to read the vneg capacitance
-Iprobe 0 vneg pulse(0 -1u 7.05m 10n 10n 1u 1)
+Iprobe 0 vneg pulse(0 -1u 5.05m 10n 10n 1u 1)
 
 * settled sleep with vneg just above the trip point and the last decision a skip, so that the first
 * strobe at 1 ms requests one pump cycle; the sleep-entry flops are in their second step
-.ic v(vneg)=-0.33 v(vgate)=-0.33 v(vvss)={vdd-0.1} v(vvssr)=0.05 v(xdut.vnh)={vdd-0.33} v(flag)={vdd}
-+ v(xdut.xdriver.p2)=0 v(xdut.xdriver.a)=-0.33 v(xdut.xdriver.b)=-0.33
-+ v(xdut.xdriver.neg)={vdd-0.33} v(xdut.xdriver.lna)={vdd-0.33} v(xdut.xdriver.lnb)=-0.33
-+ v(xdut.xdriver.gsw)=-0.33 v(xdut.xdriver.gswn)={vdd-0.33}
+.ic v(vneg)=-0.34 v(vgate)=-0.34 v(vvss)={vdd-0.1} v(vvssr)=0.05 v(xdut.vnh)={vdd-0.34} v(flag)={vdd}
++ v(xdut.xdriver.p2)=0 v(xdut.xdriver.a)=-0.34 v(xdut.xdriver.b)=-0.34
++ v(xdut.xdriver.neg)={vdd-0.34} v(xdut.xdriver.lna)={vdd-0.34} v(xdut.xdriver.lnb)=-0.34
++ v(xdut.xdriver.gsw)=-0.34 v(xdut.xdriver.gswn)={vdd-0.34}
 + v(xdut.xclockgen.q1)={vdd} v(xdut.xclockgen.q2)={vdd}
-+ v(xdut.xclockgen.xq1.b)=0 v(xdut.xclockgen.xq2.b)=0
++ v(xdut.xclockgen.xq1.a)={vdd} v(xdut.xclockgen.xq1.mb)=0 v(xdut.xclockgen.xq1.ma)={vdd} v(xdut.xclockgen.xq1.b)=0
++ v(xdut.xclockgen.xq2.a)={vdd} v(xdut.xclockgen.xq2.mb)=0 v(xdut.xclockgen.xq2.ma)={vdd} v(xdut.xclockgen.xq2.b)=0
 + v(xdut.gnd_en)=0 v(xdut.neg_en)={vdd}
 
 .option gmin=1e-15
@@ -67,14 +68,14 @@ Iprobe 0 vneg pulse(0 -1u 7.05m 10n 10n 1u 1)
 
 .control
 set num_threads=1
-tran 1u 7.1m 0 20u
+tran 1u 5.1m 0 50u
 
 * pump cycles: the first sets the charge and step, quiet periods follow the last
 meas tran t_first when v(xdut.phi2)='vdd/2' rise=1
 meas tran t_last  when v(xdut.phi2)='vdd/2' rise=last
 let t_pump  = floor(t_first/1e-3)*1e-3
 let t_quiet = (floor(t_last/1e-3) + 1)*1e-3
-let t_end   = 7e-3
+let t_end   = 5e-3
 let periods = (t_end - t_quiet)/1e-3
 echo "quiet_periods = $&periods"
 
@@ -96,12 +97,12 @@ let q_pump   = -(q_pumpp - q_period)
 let step     = (vp_start - vp_end) + droop*1e-3
 
 * vneg capacitance from the 1 pC probe step
-meas tran vc_start find v(vneg) at=7.04m
-meas tran vc_end   find v(vneg) at=7.06m
+meas tran vc_start find v(vneg) at=5.04m
+meas tran vc_end   find v(vneg) at=5.06m
 let c_vneg = 1e-12/(vc_start - vc_end)
 
 * domain leakage with the reference footer on
-meas tran i_dom avg i(Vref_dom) from=7.08m to=7.1m
+meas tran i_dom avg i(Vref_dom) from=5.08m to=5.095m
 
 * currents, positive out of the supplies
 let i_quiet   = -q_quiet/(t_end - t_quiet)

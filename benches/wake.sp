@@ -18,7 +18,7 @@ Vsleep sleep_src 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 Rsleep sleep_src sleep 1k
 
 * clocks at rest for the whole window, through source impedances
-Vclk  clk_src  0 pulse(0 {vdd} 0.5m 1n 1n 0.5m 1m)
+Vclk  clk_src  0 pulse(0 {vdd} 0.5m 10n 10n 0.5m 1m)
 Rclk  clk_src  clk_slow 1k
 Vtclk tclk_src 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
 Rtclk tclk_src clk_test 1k
@@ -39,11 +39,15 @@ Rdrst drst_src drst 1k
 Vdd0  dd_src 0 0
 Rdd0  dd_src dd 1k
 
-* settled sleep: vgate on vneg, the domain floated up, driver in its second step
+* settled sleep: vgate on vneg, the domain floated up, driver and sleep-entry flops in the second step
 .ic v(vneg)=-0.37 v(vgate)=-0.37 v(vvss)={vdd-0.2} v(xdut.vnh)={vdd-0.37}
 + v(xdut.xdriver.p2)=0 v(xdut.xdriver.a)=-0.37 v(xdut.xdriver.b)=-0.37
 + v(xdut.xdriver.neg)={vdd-0.37} v(xdut.xdriver.lna)={vdd-0.37} v(xdut.xdriver.lnb)=-0.37
 + v(xdut.xdriver.gsw)=-0.37 v(xdut.xdriver.gswn)={vdd-0.37}
++ v(xdut.xclockgen.q1)={vdd} v(xdut.xclockgen.q2)={vdd}
++ v(xdut.xclockgen.xq1.a)={vdd} v(xdut.xclockgen.xq1.mb)=0 v(xdut.xclockgen.xq1.ma)={vdd} v(xdut.xclockgen.xq1.b)=0
++ v(xdut.xclockgen.xq2.a)={vdd} v(xdut.xclockgen.xq2.mb)=0 v(xdut.xclockgen.xq2.ma)={vdd} v(xdut.xclockgen.xq2.b)=0
++ v(xdut.gnd_en)=0 v(xdut.neg_en)={vdd}
 
 .option gmin=1e-15
 .save v(vdd) v(sleep) v(vgate) v(vneg) v(vvss)

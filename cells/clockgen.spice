@@ -99,19 +99,18 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=
 xn y a vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ matched to the pfet's current
 .ends cg_slowinv
 
-* Sense inverters on the phase nodes. One side is a long stack, so the crowbar current over a
-* microsecond edge stays small and the threshold sits near a rail: near ground for senselo, near
-* VDD for sensehi. A step waits until the previous phase has nearly finished its swing.
+* Sense inverters on the phase nodes. One side is a single long device, so the crowbar current
+* over a microsecond edge stays small and the threshold sits near a rail: near ground for senselo,
+* near VDD for sensehi. A step waits until the previous phase has nearly finished its swing. The
+* long side is not a stack: a floating node between two long devices was pumped to 2.9 V.
 .subckt cg_senselo a y vdd vss
-xp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8 ad=0.06 as=0.12 pd=0.7 ps=1.4   $ weak pull-up: threshold near ground
-xp2 y  a m1  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8 ad=0.12 as=0.06 pd=1.4 ps=0.7
-xn  y  a vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ weak pull-up: threshold near ground
+xn y a vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends cg_senselo
 
 .subckt cg_sensehi a y vdd vss
-xp  y  a vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=1 ad=0.23 as=0.23 pd=2.2 ps=2.2
-xn1 y  a m2  vss sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.06 pd=1.4 ps=0.7   $ weak pull-down: threshold near VDD
-xn2 m2 a vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.06 as=0.12 pd=0.7 ps=1.4
+xp y a vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=1 ad=0.23 as=0.23 pd=2.2 ps=2.2
+xn y a vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ weak pull-down: threshold near VDD
 .ends cg_sensehi
 
 * Current-starved phase driver. The long starving devices give edges of about 1 us into a pump

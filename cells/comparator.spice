@@ -46,19 +46,19 @@ xsin    strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ long, off all period
 
 * tail switch
-xtail   tail   strobe_b vnh vnh sky130_fd_pr__pfet_01v8 w=1 l=0.5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ slow turn-on, less kickback
+xtail   tail   strobe_b vnh vnh sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                             $ long for less kickback, lvt and wide for vnh near 0.9 V
 
 * input pair
-xin1    pfly   top    tail vnh sky130_fd_pr__pfet_01v8 w=4 l=1
+xin1    pfly   top    tail vnh sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                                             $ 4 um2 for mismatch
-xin2    pdummy dtop   tail vnh sky130_fd_pr__pfet_01v8 w=4 l=1
+xin2    pdummy dtop   tail vnh sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                                             $ 4 um2 for mismatch
 
 * cross-coupled pair
-xcp1    outfly   outdummy pfly   vnh sky130_fd_pr__pfet_01v8 w=1 l=0.5
+xcp1    outfly   outdummy pfly   vnh sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ latch offset under input gain
-xcp2    outdummy outfly   pdummy vnh sky130_fd_pr__pfet_01v8 w=1 l=0.5
+xcp2    outdummy outfly   pdummy vnh sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ latch offset under input gain
 xcn1    outfly   outdummy vss    vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ lvt for headroom at 1.62 V
@@ -76,7 +76,9 @@ xrs4    outdummy strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * n-well of the StrongARM pMOS on vnh
-xwell   vss    vnh     sky130_fd_pr__model__parasitic__diode_ps2dn area=120 perim=46
+* The well junction is the drain of an off pfet, for the same reason as the tub above.
+xnw     vss    vnh vnh    vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4
++ ad=120 as=0 pd=46 ps=0                                                      $ n-well about 120 um2
 
 * ------------------------------------------------------------------------------
 * Output latch

@@ -16,45 +16,49 @@ xsi1p sleepb sleep  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 
 xsi2n slp    sleepb vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xsi2p slp    sleepb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
 
-* wake delay, covers the level shifter turning the nmos side off
+* wake delay
+* The pMOS stack must not turn on before the shifter has turned mn2 and mn3 off, or the reservoir
+* would discharge into VDD, so mp1 waits for this delay after sleep falls.
 xsd1n sd1    slp    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xsd1p sd1    slp    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
 xsd2n sd2    sd1    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xsd2p sd2    sd1    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
 xsd3n sd3    sd2    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xsd3p sd3    sd2    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
-xsc1  vss    sd1    vss vss sky130_fd_pr__nfet_01v8     w=4    l=2.5  ad=1.92   as=1.92   pd=4.96 ps=4.96
+xsc1  vss    sd1    vss vss sky130_fd_pr__nfet_01v8     w=4    l=2.5  ad=1.92   as=1.92   pd=4.96 ps=4.96   $ MOS load, about 0.8 ns a stage at typical
 xsc2  vss    sd2    vss vss sky130_fd_pr__nfet_01v8     w=4    l=2.5  ad=1.92   as=1.92   pd=4.96 ps=4.96
 xsc3  vss    sd3    vss vss sky130_fd_pr__nfet_01v8     w=4    l=2.5  ad=1.92   as=1.92   pd=4.96 ps=4.96
 xsd4n sleepd sd3    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
-xsd4p sleepd sd3    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
+xsd4p sleepd sd3    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8   $ wake delay about twice the shifter's at every corner
 
-* mp1 gate: on one wake delay after sleep falls, off on entry through a starved pull-up so
-* that mp1 hands its channel charge back to VDD rather than to vgate; the late input sits
-* next to the output so that the stack node is never left floating at VDD
+* mp1 gate
+* The starved pull-up turns mp1 off slowly, so that its channel charge returns to VDD and does not
+* lift vgate above VDD. The late input sits next to the output, so the stack node never floats.
 xpn1n pgb sleepd vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xpn2n pgb slp    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xpn1p pgm slp    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.8064 as=0.8064 pd=2.64 ps=2.64
 xpn2p pgb sleepd pgm vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.8064 as=0.8064 pd=2.64 ps=2.64
-xpg1n pg1 pgb vss vss sky130_fd_pr__nfet_01v8     w=4    l=0.25 ad=0.96   as=1.44   pd=1.92 ps=3.92 nf=4
+xpg1n pg1 pgb vss vss sky130_fd_pr__nfet_01v8     w=4    l=0.25 ad=0.96   as=1.44   pd=1.92 ps=3.92 nf=4   $ L = 0.25 in 1 um fingers, a third of the leakage
 xpg1p pg1 pgb pu1 vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
-xpu1  pu1 vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.2016 as=0.2016 pd=1.38 ps=1.38
+xpu1  pu1 vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ starves the turn-off edge to about 10 ns
 
-* clamp on with sleep, and held on at wake until mp2 is on; its slow turn-on keeps p2
-* from falling fast enough to couple mp2's gate below vss
+* p2 clamp gate
+* The clamp comes on with sleep and is held on at wake until mp2 conducts. Its slow turn-on keeps
+* p2 from falling fast enough to drag the gate of mp2 below vss.
 xcl1n clb    slp vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xcl2n clb    pg2 vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xcl1p clm    slp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.8064 as=0.8064 pd=2.64 ps=2.64
 xcl2p clb    pg2 clm vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.8064 as=0.8064 pd=2.64 ps=2.64
 xcl3n clampg clb vss vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
 xcl3p clampg clb cls vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
-xcl4p cls    vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4    ad=0.2016 as=0.2016 pd=1.38 ps=1.38
+xcl4p cls    vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4    ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ starves the clamp turn-on
 
-* mp2 gate: on with mp1, off on entry only once the clamp has pulled p2 low,
-* so that mp2 turning off cannot lift p1 above VDD
-xp2sn p2lo p2 vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.2016 as=0.2016 pd=1.38 ps=1.38
+* mp2 gate
+* On entry mp2 turns off only once the clamp has pulled p2 low. Turning off earlier would leave p1
+* floating and lift it above VDD.
+xp2sn p2lo p2 vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ long nfet puts the threshold near 0.5 V
 xp2sp p2lo p2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
-xp2sc vss  p2lo vss vss sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.96   as=0.96   pd=2.96 ps=2.96
+xp2sc vss  p2lo vss vss sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.96   as=0.96   pd=2.96 ps=2.96   $ load against the p2 edge at wake
 xq1n  qb   p2lo qm  vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
 xq2n  qm   pg1  vss vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
 xq1p  qb   pg1  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
@@ -63,7 +67,9 @@ xpg2n pg2  qb   vss vss sky130_fd_pr__nfet_01v8     w=4    l=0.25 ad=0.96   as=1
 xpg2p pg2  qb   pu2 vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
 xpu2  pu2  vss  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 
-* negative step request, qualified by sleep; the pass gate delays negb to line up with negi
+* negative step request
+* Sleep qualifies both requests, so that wake does not wait for clockgen to clear them. The pass
+* gate delays negb by one gate, in line with negi.
 xng1n negb  neg_en ngm vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
 xng2n ngm   sleep  vss vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
 xng1p negb  neg_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
@@ -73,7 +79,7 @@ xng3p negi  negb   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.96   a
 xng4n negbd vdd    negb vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
 xng4p negbd vss    negb vdd sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.96   as=0.96   pd=2.96 ps=2.96
 
-* ground step request, qualified by sleep; the pass gate delays gndb to line up with gndi
+* ground step request
 xgd1n gndb  gnd_en gdm vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
 xgd2n gdm   sleep  vss vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
 xgd1p gndb  gnd_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
@@ -83,7 +89,9 @@ xgd3p gndi  gndb   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.96   a
 xgd4n gndbd vdd    gndb vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
 xgd4p gndbd vss    gndb vdd sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.96   as=0.96   pd=2.96 ps=2.96
 
-* stack node caps, against charge kicked in by a gate when both devices are off
+* stack node loads
+* An internal node with both devices off takes the gate charge of its neighbours, so each carries
+* a MOS load to keep the kick within a few tens of mV.
 xkpgm vdd  pgm  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=1    ad=0.48   as=0.48   pd=1.96 ps=1.96
 xkclm vdd  clm  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=1    ad=0.48   as=0.48   pd=1.96 ps=1.96
 xkqm  vss  qm   vss vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.48   as=0.48   pd=1.96 ps=1.96
@@ -97,23 +105,23 @@ xkcls vss  cls  vss vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.48   as=0
 * level shifters to vneg..vnh
 * ------------------------------------------------------------------------------
 
-* negative step: lna high while negi is high
-xlai1 lasa negbd vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    as=1.92   pd=0.25 ps=4.96  nf=1
-xlas1 lna  vss   lasa vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1
+* negative step shifter, lna high while negi is high
+xlai1 lasa negbd vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    as=1.92   pd=0.25 ps=4.96  nf=1   $ RVT: flips the latch at ss, -40 C with vnh near 1.2 V
+xlas1 lna  vss   lasa vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1   $ shield, its source stays above |Vtp|
 xlai2 lasb negi  vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    as=1.92   pd=0.25 ps=4.96  nf=1
 xlas2 lnb  vss   lasb vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1
-* each input device injects charge into its floating source node as it turns off, which
-* would lift the node above vnh; a capacitor from the opposite input cancels it
-xlad1 lasa negi  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* An input device turning off leaves its shield node floating and lifts it above vnh by its channel
+* charge. A capacitor from the opposite input, which falls at the same time, cancels that charge.
+xlad1 lasa negi  sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ 18 fF, cancels the charge of the input device
 xlad2 lasb negbd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xlan1 lna  lnb   vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.2016 as=0.2016 pd=1.38 ps=1.38
+xlan1 lna  lnb   vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ long and weak so that the pMOS side wins
 xlan2 lnb  lna   vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 
-* mn2 and mn3 gate buffer, strong pull-down for wake
-xnbn  neg  lnb   vneg vneg sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
-xnbp  neg  lnb   vnh  vnh  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
+* mn2 and mn3 gate buffer
+xnbn  neg  lnb   vneg vneg sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96   $ pulls mn2 and mn3 off fast at wake
+xnbp  neg  lnb   vnh  vnh  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ HVT, entry is slow anyway
 
-* ground step: gsw high while gndi is high
+* ground step shifter, gsw high while gndi is high
 xlbi1 lbsa gndbd vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    as=1.92   pd=0.25 ps=4.96  nf=1
 xlbs1 gsw  vss   lbsa vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1
 xlbi2 lbsb gndi  vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    as=1.92   pd=0.25 ps=4.96  nf=1
@@ -127,26 +135,26 @@ xlbn2 gswn gsw   vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.2016 a
 * output stack
 * ------------------------------------------------------------------------------
 
-* pmos side, mp3 is the cascode and the widest
-xmp1 p1    pg1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40   l=0.5  ad=9.6    as=12     pd=3.84 ps=14.8  nf=8
+* pMOS stack, mp3 is the cascode and the widest
+xmp1 p1    pg1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40   l=0.5  ad=9.6    as=12     pd=3.84 ps=14.8  nf=8   $ long-channel HVT, stacked for leakage
 xmp2 p2    pg2 p1  vdd sky130_fd_pr__pfet_01v8_hvt w=40   l=0.5  ad=9.6    as=12     pd=3.84 ps=14.8  nf=8
-xmp3 vgate vss p2  vdd sky130_fd_pr__pfet_01v8_hvt w=60   l=0.15 ad=14.4   as=16.8   pd=5.76 ps=16.72 nf=12
+xmp3 vgate vss p2  vdd sky130_fd_pr__pfet_01v8_hvt w=60   l=0.15 ad=14.4   as=16.8   pd=5.76 ps=16.72 nf=12   $ gate on vss; source held above |Vtp| at vneg
 
-* sleep clamp of the mp2-mp3 node
-xmcl p2 clampg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.92 as=3.84 pd=0.96 ps=9.92 nf=2
+* p2 clamp, sleep only
+xmcl p2 clampg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.92 as=3.84 pd=0.96 ps=9.92 nf=2   $ holds p2 while mp2's gate edge couples into it
 
-* nmos side in the tub, mn1 is the cascode and the widest
-xmn1 vgate vnh a    vneg sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.96   as=0.96   pd=2.96 ps=2.96
-xmn2 a     neg b    vneg sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.48   as=0.48   pd=1.96 ps=1.96
+* nMOS stack in the tub, mn1 is the cascode and the widest
+xmn1 vgate vnh a    vneg sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.96   as=0.96   pd=2.96 ps=2.96   $ gate on vnh; source held below vnh - Vtn at VDD
+xmn2 a     neg b    vneg sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.48   as=0.48   pd=1.96 ps=1.96   $ only moves 0.5 pC at sleep entry
 xmn3 b     neg vneg vneg sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.48   as=0.48   pd=1.96 ps=1.96
 
 * ground switch
-xmng a gsw vss vneg sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
+xmng a gsw vss vneg sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ clears vgate within a 1 us test period
 
 * tub and vnh n-well junctions
-* The tub junction is the drain junction of an off nfet, because the kit's pw2dn diode gives
-* false currents in transient.
-xtub  vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=29 as=0 pd=22 ps=0
-xwell vss vnh sky130_fd_pr__model__parasitic__diode_ps2dn area=30 perim=22
+* The tub junction is the drain junction of an off nfet, because the kit's pw2dn diode gives false
+* currents in transient.
+xtub  vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=29 as=0 pd=22 ps=0   $ tub about 29 um2, 22 um
+xwell vss vnh sky130_fd_pr__model__parasitic__diode_ps2dn area=30 perim=22   $ n-well of the shifter pMOS
 
 .ends driver

@@ -98,6 +98,7 @@ def main(argv):
                 lines.append("let stress_v = vecmax(abs(%s - %s))" % (voltage(a), voltage(b)))
                 lines.append("if stress_v gt %s" % figure)
                 lines.append("let %s = stress_v" % figure)
+                lines.append("echo stress %s %s %s $&stress_v" % (figure, path, "gs" if (a, b) == (gate, source) else "gd" if (a, b) == (gate, drain) else "ds"))
                 lines.append("end")
             count += 1
     if count == 0:
