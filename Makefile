@@ -9,7 +9,7 @@ BLOCKS   := pump clockgen rail comparator driver
 PYTHON   ?= python3
 IVERILOG ?= iverilog
 
-.PHONY: all build typ corners mc selftest test unit signoff clean
+.PHONY: all build typ corners mc selftest test unit signoff clean FORCE
 
 all: build
 
@@ -17,20 +17,21 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: benches/stress_save.inc benches/stress_driver.inc benches/stress_core.inc build/selftest.vvp
+build: benches/stress_save.inc benches/stress_driver.inc benches/stress_core.inc build/selftest_cosim.vvp
 
-benches/stress_driver.inc: scripts/stress_lines.py cells/guardoff.spice cells/driver.spice
+benches/stress_driver.inc: FORCE
 	$(PYTHON) scripts/stress_lines.py cells/guardoff.spice xdut driver_vmax driver > $@.tmp && mv $@.tmp $@
 
-benches/stress_save.inc: scripts/stress_lines.py cells/guardoff.spice $(BLOCKS:%=cells/%.spice)
+# the stress lines follow the netlists, so they are typed out anew on every build
+benches/stress_save.inc: FORCE
 	$(PYTHON) scripts/stress_lines.py --save cells/guardoff.spice xdut core_vmax $(BLOCKS) > $@.tmp && mv $@.tmp $@
 
-benches/stress_core.inc: scripts/stress_lines.py cells/guardoff.spice $(BLOCKS:%=cells/%.spice)
+benches/stress_core.inc: FORCE
 	$(PYTHON) scripts/stress_lines.py cells/guardoff.spice xdut core_vmax $(BLOCKS) > $@.tmp && mv $@.tmp $@
 
-build/selftest.vvp: rtl/selftest.sv benches/selftest_cosim.sv
+build/selftest_cosim.vvp: rtl/selftest.sv benches/selftest_cosim.sv
 	mkdir -p build
-	$(IVERILOG) -g2012 -o $@ rtl/selftest.sv benches/selftest_cosim.sv
+	$(IVERILOG) -g2012 -s selftest_cosim -o $@ rtl/selftest.sv benches/selftest_cosim.sv
 
 # ------------------------------------------------------------------------------
 # Benches while designing
@@ -49,7 +50,7 @@ mc: build
 
 selftest: build
 	$(IVERILOG) -g2012 -o build/selftest_tb.vvp rtl/selftest.sv tests/selftest/selftest_tb.sv
-	vvp -n build/selftest_tb.vvp
+	vvp -N build/selftest_tb.vvp
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -74,3 +75,5 @@ signoff:
 
 clean:
 	rm -rf build
+
+FORCE:

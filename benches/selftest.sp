@@ -29,7 +29,7 @@ vslp  sleep_src 0 pwl(0 0 5u {vdd})
 rslp  sleep_src sleep 1k
 
 * footer drain held near vdd
-xtie vdd vvss 0 sky130_fd_pr__res_high_po w=0.35 l=10            $ about 9 k, carries only footer leakage
+xtie vdd vvss 0 sky130_fd_pr__res_high_po w=0.35 l=10            $ about 11 k, carries only footer leakage
 
 xdut vdd 0 vvss sleep clk_slow clk_test vref test_sel test_clear flag vneg vgate guardoff
 
@@ -113,26 +113,44 @@ let counted_first = cycles_first + 257 * (cycles_first eq 0)
 let counted_retest = cycles_retest + 257 * (cycles_retest eq 0)
 let cycles = max(counted_first, counted_retest)
 
+* A flag is only a real result if vneg is in its regulation window when the sequencer latches it,
+* and the retest must start from a regulated vneg. vneg above -250 mV at any of these three points
+* (a false comparator flag, or a clamp that did not let go) fails the run.
+if pass_first
+  meas tran t_first_done when v(done)=0.9 rise=1
+  meas tran t_retest when v(test_en)=0.9 rise=2
+  meas tran vneg_first find v(vneg) at=t_first_done
+  meas tran vneg_retest find v(vneg) at=t_retest
+  let vneg_first_mv = vneg_first * 1000
+  let vneg_retest_mv = vneg_retest * 1000
+  let regulated = (vneg_first lt -0.25) * (vneg_retest lt -0.25)
+
+  * worst stage-node drop below vneg in regulation on the test clock, first result to retest
+  let window = (time ge t_first_done) * (time le t_retest)
+  let drop1 = (v(vneg) - v(xdut.n1)) * window - (1 - window)
+  let drop2 = (v(vneg) - v(xdut.n2)) * window - (1 - window)
+  let pump_forward_mv = max(vecmax(drop1), vecmax(drop2)) * 1000
+end
+if pass
+  meas tran t_retest_done when v(done)=0.9 rise=2
+  meas tran vneg_end find v(vneg) at=t_retest_done
+  let vneg_end_mv = vneg_end * 1000
+  let pass = pass * regulated * (vneg_end lt -0.25)
+end
+
 echo "pass = $&pass"
 echo "cycles = $&cycles"
 echo "pass_first = $&pass_first"
 echo "pass_retest = $&pass_retest"
 echo "cycles_first = $&cycles_first"
 echo "cycles_retest = $&cycles_retest"
-
-* vneg as the retest starts, and the worst stage-node drop below vneg in regulation on the
-* test clock, from the first result to the retest
 if pass_first
-  meas tran t_first_done when v(done)=0.9 rise=1
-  meas tran t_retest when v(test_en)=0.9 rise=2
-  meas tran vneg_retest find v(vneg) at=t_retest
-  let vneg_retest_mv = vneg_retest * 1000
-  let window = (time ge t_first_done) * (time le t_retest)
-  let drop1 = (v(vneg) - v(xdut.n1)) * window - (1 - window)
-  let drop2 = (v(vneg) - v(xdut.n2)) * window - (1 - window)
-  let pump_forward_mv = max(vecmax(drop1), vecmax(drop2)) * 1000
+  echo "vneg_first_mv = $&vneg_first_mv"
   echo "vneg_retest_mv = $&vneg_retest_mv"
   echo "pump_forward_mv = $&pump_forward_mv"
+end
+if pass_retest
+  echo "vneg_end_mv = $&vneg_end_mv"
 end
 .endc
 

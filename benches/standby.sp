@@ -15,11 +15,12 @@ Vref_dom vddr 0 {vdd}
 xdut vdd 0 vvss sleep clk_slow clk_test vref test_sel test_clear flag vneg vgate guardoff
 xdom vddd 0 vvss dd dclk drst dq domain
 
-* reference: the same footer and domain with the gate at 0 V; the gate goes to VDD after the
-* measurement so that the domain's own leakage can be read with the footer on
+* reference: the same footer and domain with the gate at 0 V
+* The gate goes to VDD after the measurement, so that the domain's own leakage can be read with
+* the footer on.
 xfref vvssr gref 0 footer
 xdref vddr 0 vvssr dd dclk drst dqr domain
-Vgref gref_src 0 pwl(0 0 5m 0 5.001m {vdd})
+Vgref gref_src 0 pwl(0 0 6m 0 6.001m {vdd})
 Rgref gref_src gref 1k
 
 * sleep held, test inputs low, tester clock idle
@@ -50,14 +51,14 @@ Vdd0  dd_src 0 0
 Rdd0  dd_src dd 1k
 
 * charge step into vneg after the last quiet period, to read the vneg capacitance
-Iprobe 0 vneg pulse(0 -1u 5.05m 10n 10n 1u 1)
+Iprobe 0 vneg pulse(0 -1u 6.05m 10n 10n 1u 1)
 
 * settled sleep with vneg just above the trip point and the last decision a skip, so that the first
 * strobe at 1 ms requests one pump cycle; the sleep-entry flops are in their second step
-.ic v(vneg)=-0.34 v(vgate)=-0.34 v(vvss)={vdd-0.1} v(vvssr)=0.05 v(xdut.vnh)={vdd-0.34} v(flag)={vdd}
-+ v(xdut.xdriver.p2)=0 v(xdut.xdriver.a)=-0.34 v(xdut.xdriver.b)=-0.34
-+ v(xdut.xdriver.neg)={vdd-0.34} v(xdut.xdriver.lna)={vdd-0.34} v(xdut.xdriver.lnb)=-0.34
-+ v(xdut.xdriver.gsw)=-0.34 v(xdut.xdriver.gswn)={vdd-0.34}
+.ic v(vneg)=-0.33 v(vgate)=-0.33 v(vvss)={vdd-0.1} v(vvssr)=0.05 v(xdut.vnh)={vdd-0.33} v(flag)={vdd}
++ v(xdut.xdriver.p2)=0 v(xdut.xdriver.a)=-0.33 v(xdut.xdriver.b)=-0.33
++ v(xdut.xdriver.neg)={vdd-0.33} v(xdut.xdriver.lna)={vdd-0.33} v(xdut.xdriver.lnb)=-0.33
++ v(xdut.xdriver.gsw)=-0.33 v(xdut.xdriver.gswn)={vdd-0.33}
 + v(xdut.xclockgen.q1)={vdd} v(xdut.xclockgen.q2)={vdd}
 + v(xdut.xclockgen.xq1.a)={vdd} v(xdut.xclockgen.xq1.mb)=0 v(xdut.xclockgen.xq1.ma)={vdd} v(xdut.xclockgen.xq1.b)=0
 + v(xdut.xclockgen.xq2.a)={vdd} v(xdut.xclockgen.xq2.mb)=0 v(xdut.xclockgen.xq2.ma)={vdd} v(xdut.xclockgen.xq2.b)=0
@@ -68,15 +69,39 @@ Iprobe 0 vneg pulse(0 -1u 5.05m 10n 10n 1u 1)
 
 .control
 set num_threads=1
-tran 1u 5.1m 0 50u
+tran 1u 6.1m 0 50u
 
-* pump cycles: the first sets the charge and step, quiet periods follow the last
-meas tran t_first when v(xdut.phi2)='vdd/2' rise=1
-meas tran t_last  when v(xdut.phi2)='vdd/2' rise=last
-let t_pump  = floor(t_first/1e-3)*1e-3
-let t_quiet = (floor(t_last/1e-3) + 1)*1e-3
-let t_end   = 5e-3
-let periods = (t_end - t_quiet)/1e-3
+* pump cycles, at most one a period, found from the phase peak of each period; the first sets the
+* charge and the step, and the longest run of pump-free periods after it is the quiet window
+let n_per   = 6
+let v_half  = vecmax(v(vdd))/2
+let t_pump  = -1
+let run     = 0
+let best    = 0
+let t_quiet = 0
+let j = 1
+while j < n_per
+  let t_a = j*1e-3
+  let t_b = (j + 1)*1e-3
+  meas tran phi2_peak max v(xdut.phi2) from=$&t_a to=$&t_b
+  if phi2_peak > v_half
+    if t_pump < 0
+      let t_pump = t_a
+    end
+    let run = 0
+  else
+    if t_pump >= 0
+      let run = run + 1
+      if run > best
+        let best = run
+        let t_quiet = t_b - run*1e-3
+      end
+    end
+  end
+  let j = j + 1
+end
+let t_end   = t_quiet + best*1e-3
+let periods = best
 echo "quiet_periods = $&periods"
 
 * quiet period means and droop, sampled at the same phase of each period
@@ -97,12 +122,12 @@ let q_pump   = -(q_pumpp - q_period)
 let step     = (vp_start - vp_end) + droop*1e-3
 
 * vneg capacitance from the 1 pC probe step
-meas tran vc_start find v(vneg) at=5.04m
-meas tran vc_end   find v(vneg) at=5.06m
+meas tran vc_start find v(vneg) at=6.04m
+meas tran vc_end   find v(vneg) at=6.06m
 let c_vneg = 1e-12/(vc_start - vc_end)
 
 * domain leakage with the reference footer on
-meas tran i_dom avg i(Vref_dom) from=5.08m to=5.095m
+meas tran i_dom find i(Vref_dom) at=6.09m
 
 * currents, positive out of the supplies
 let i_quiet   = -q_quiet/(t_end - t_quiet)

@@ -8,7 +8,7 @@
 
 * The decision rests on about a mV of the 1 pF top plate, and the default chgtol (10 fC, 10 mV on
 * that plate) moves the trip point by 6 mV. 0.1 fC brings it within 1 mV of a reltol=3e-5 run at
-* about a third of that run's cost, and reltol stays at its default.
+* about 60 % of that run's CPU time, so reltol stays at its default.
 .options chgtol=1e-16
 
 * supply
@@ -40,7 +40,7 @@ Cneg_en neg_en   0        10f
 Cflag   flag     0        50f
 
 * The search runs as one transient that stops 20 us after each strobe, reads the latched flag and
-* sets the next level, which settles long before the compare half. Three periods at -350 mV let
+* sets the next level, which settles long before the compare half. Six periods at -350 mV let
 * vnh build up first. Seven trials of 1 mV resolution span -414 to -287 mV, and two last periods
 * check 1.5 mV below and above the result.
 
@@ -51,7 +51,7 @@ save v(vneg) v(flag)
 * search settings
 let lowest = -0.414
 let step = 1e-3
-let settle = 3
+let settle = 6
 let bits = 7
 let periods = settle + bits + 2
 let tread = 20e-6

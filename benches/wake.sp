@@ -49,7 +49,7 @@ Rdd0  dd_src dd 1k
 + v(xdut.xclockgen.xq2.a)={vdd} v(xdut.xclockgen.xq2.mb)=0 v(xdut.xclockgen.xq2.ma)={vdd} v(xdut.xclockgen.xq2.b)=0
 + v(xdut.gnd_en)=0 v(xdut.neg_en)={vdd}
 
-.option gmin=1e-15
+
 .save v(vdd) v(sleep) v(vgate) v(vneg) v(vvss)
 
 .control

@@ -25,9 +25,9 @@ xsd2n sd2    sd1    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 
 xsd2p sd2    sd1    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
 xsd3n sd3    sd2    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xsd3p sd3    sd2    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
-xsc1  vss    sd1    vss vss sky130_fd_pr__nfet_01v8     w=4    l=2.5  ad=1.92   as=1.92   pd=4.96 ps=4.96   $ MOS load, about 0.8 ns a stage at typical
-xsc2  vss    sd2    vss vss sky130_fd_pr__nfet_01v8     w=4    l=2.5  ad=1.92   as=1.92   pd=4.96 ps=4.96
-xsc3  vss    sd3    vss vss sky130_fd_pr__nfet_01v8     w=4    l=2.5  ad=1.92   as=1.92   pd=4.96 ps=4.96
+xsc1  vss    sd1    vss vss sky130_fd_pr__nfet_01v8     w=5    l=4    ad=2.4    as=2.4    pd=5.96 ps=5.96   $ MOS load sets the stage delay
+xsc2  vss    sd2    vss vss sky130_fd_pr__nfet_01v8     w=5    l=4    ad=2.4    as=2.4    pd=5.96 ps=5.96
+xsc3  vss    sd3    vss vss sky130_fd_pr__nfet_01v8     w=5    l=4    ad=2.4    as=2.4    pd=5.96 ps=5.96
 xsd4n sleepd sd3    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xsd4p sleepd sd3    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8   $ wake delay about twice the shifter's at every corner
 
@@ -79,9 +79,9 @@ xng3p negi  negb   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.96   a
 xng4n negbd vdd    negb vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
 xng4p negbd vss    negb vdd sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.96   as=0.96   pd=2.96 ps=2.96
 
-* ground step request
-xgd1n gndb  gnd_en gdm vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
-xgd2n gdm   sleep  vss vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
+* ground step request, sleep next to the output as gnd_en falls while sleep holds
+xgd1n gndb  sleep  gdm vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
+xgd2n gdm   gnd_en vss vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
 xgd1p gndb  gnd_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
 xgd2p gndb  sleep  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
 xgd3n gndi  gndb   vss vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
@@ -107,9 +107,9 @@ xkcls vss  cls  vss vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.48   as=0
 
 * negative step shifter, lna high while negi is high
 xlai1 lasa negbd vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    as=1.92   pd=0.25 ps=4.96  nf=1   $ RVT: flips the latch at ss, -40 C with vnh near 1.2 V
-xlas1 lna  vss   lasa vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1   $ shield, its source stays above |Vtp|
+xlas1 lna  vss   lasa vnh  sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1   $ HVT shield, keeps its source above vss at rest
 xlai2 lasb negi  vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    as=1.92   pd=0.25 ps=4.96  nf=1
-xlas2 lnb  vss   lasb vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1
+xlas2 lnb  vss   lasb vnh  sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1
 * An input device turning off leaves its shield node floating and lifts it above vnh by its channel
 * charge. A capacitor from the opposite input, which falls at the same time, cancels that charge.
 xlad1 lasa negi  sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ 18 fF, cancels the charge of the input device
@@ -123,9 +123,9 @@ xnbp  neg  lnb   vnh  vnh  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.2016 a
 
 * ground step shifter, gsw high while gndi is high
 xlbi1 lbsa gndbd vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    as=1.92   pd=0.25 ps=4.96  nf=1
-xlbs1 gsw  vss   lbsa vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1
+xlbs1 gsw  vss   lbsa vnh  sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1
 xlbi2 lbsb gndi  vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    as=1.92   pd=0.25 ps=4.96  nf=1
-xlbs2 gswn vss   lbsb vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1
+xlbs2 gswn vss   lbsb vnh  sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1
 xlbd1 lbsa gndi  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xlbd2 lbsb gndbd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xlbn1 gsw  gswn  vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.2016 as=0.2016 pd=1.38 ps=1.38

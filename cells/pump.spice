@@ -39,14 +39,14 @@ xpi inb in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=
 xni inb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * pMOS inputs from vnh behind shields with their gates on vss
-xpa na  in  vnh vnh sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ wider than the nMOS pair to flip it
-xpb nb  inb vnh vnh sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsa outb vss na vnh sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ shield: its source stays above |Vtp|
-xsb out  vss nb vnh sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa na  in  vnh vnh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ wide: it must flip the nMOS pair with vnh near 1 V
+xpb nb  inb vnh vnh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsa outb vss na vnh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ shield: its source stays above |Vtp|
+xsb out  vss nb vnh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled nMOS to vneg
-xna outb out  vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ long and weak so the pMOS side wins
-xnb out  outb vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xna outb out  vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ long and weak: the pMOS side must win with vnh near 1 V
+xnb out  outb vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * n-well of the pMOS on vnh, drawn as the drain junction of an off pfet
 xnw vss vnh vnh vnh sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=20 as=0 pd=18 ps=0   $ shifter n-well, about 20 um2

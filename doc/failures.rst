@@ -52,3 +52,97 @@ to 100 ns, and the first stage falls about 250 mV below it through charge sharin
 devices (W = 10 um, L = 0.25 um) cut the second-stage drop by about 40 mV. The remainder is set by
 the subthreshold slope of the transfer device at the edge current and stays open as the row
 ``pump_forward``.
+
+7 Kickback offset from unequal bottom switches
+==============================================
+
+The flying plate's bottom was held on ``vneg`` with a gate drive of VDD and the dummy's bottom on
+vss with a drive of VDD + ``vneg`` and body effect, so the StrongARM's kickback current gave
+different drops and the trip point sat at -333 mV at tt_1v80_27c. Wider bottom switches
+(W = 1 um, L = 0.5 um) and a slower tail switch brought it to -351 mV.
+
+8 HVT pfet bin with a negative output conductance
+=================================================
+
+The hvt pfet bin for W = 0.42 to 0.55 um and L = 0.25 to 0.5 um has a negative Pclm and Dsub at
+the ss corner. A NAND latch built from it flipped with no input at ss_1v62_m40c and -40 C, and a
+probe of a single such device showed 0.4 uA off current. Logic devices avoid that bin (L = 0.15 um
+or at least 1 um).
+
+9 Reset devices that injected the strobe charge
+===============================================
+
+StrongARM reset nfets of L = 1 um injected enough channel charge at the start of the strobe to pull
+the internal nodes to -0.4 V. Reset devices of L = 0.15 um fixed it.
+
+10 StrongARM dead at the slow corner
+====================================
+
+At ss_1v62_m40c the rail gives ``vnh`` only about 1.27 V above ``vneg``, about 0.97 V absolute,
+and the regular-threshold tail and input pMOS of the StrongARM, with their gates near 0 V, barely
+conducted. The comparator never decided. Low-threshold pMOS for the tail, the input pair and the
+cross-coupled pair, and a tail of W = 2 um, make it resolve within a few ns at ss.
+
+11 Larger latch devices gave hysteresis
+=======================================
+
+Larger latch devices, tried to cut the mismatch, took most of the 95 ns strobe to decide at
+ss_1v62_m40c. When a decision did not finish, neither latch input fell and the flag kept its old
+value. The smaller devices were kept, and the mismatch row stays open.
+
+12 Simulator charge tolerance moved the trip point
+==================================================
+
+ngspice's default charge tolerance of 10 fC is about 10 mV on the 1 pF flying plate. It moved the
+trip point by 6 mV and made decisions near it inconsistent. The trip bench sets chgtol = 1e-16,
+which lands within 1 mV of a run at reltol = 3e-5.
+
+13 Buffered strobe broke the slow corner
+========================================
+
+The strobe NOR output dips 0.21 V below vss for about 2 ns at the clock edge, which puts 2.19 V
+across the comparator's strobe inverter. Two inverters after the NOR removed the dip but shortened
+the strobe at ss_1v62_m40c, where the trip search then failed its own check. The buffer was taken
+out, and the overshoot stays in the open ``core_stress`` row.
+
+14 Shift register lost bits at long time steps
+==============================================
+
+With a 20 us maximum time step the cycle bench's domain shift register lost the first bits after
+wake, although each flip-flop worked in a short run. A pulse source of 2.5 ns period while the
+domain runs forces small steps, and the pattern then reads back whole.
+
+15 Stack nodes pumped above the supply
+======================================
+
+The floating node between two 8 um nfets in a sense inverter of the clockgen reached 2.96 V
+against ground in the cycle bench at tt_1v80_27c. The sense inverters now have a single long
+device. Other stacks of long devices and the first stage of each delay line still exceed 1.98 V
+through their gate-drain coupling, which keeps ``core_stress`` open.
+
+16 Tester outputs behind a delay in the co-simulation
+=====================================================
+
+The first tester wrapper of the self-test bench changed ``test_en`` through a ``#`` delay. When
+ngspice rejected a step and cut it back, Icarus had already run ahead ("time reversal" errors),
+which voids the run. Every tester output now changes on a clock edge.
+
+17 Mixed-signal run four times slower
+=====================================
+
+Any XSPICE device makes ngspice cut its truncation tolerance to 1, which made the self-test run
+four times longer. ``set xtrtol=7`` in the deck restores the usual value.
+
+18 Self-test passed on a false flag
+===================================
+
+On the slow corner the self-test bench once reported a pass while ``vneg`` was -0.5 mV at the
+start of the retest, because the comparator had flagged falsely. The bench now also requires
+``vneg`` below -250 mV at each result and at the start of the retest.
+
+19 Clamp level shifter stuck on at low vnh
+==========================================
+
+With ``vnh`` only about 1 V above ground in test mode, the pMOS side of the clamp's level shifter
+could not overcome its 2 um cross-coupled nMOS, so the clamp stayed on after ``test_clear`` fell.
+The nMOS pair is now 8 um long and the pMOS inputs and shields 2 um wide.
