@@ -17,7 +17,7 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: benches/stress_save.inc benches/stress_driver.inc benches/stress_core.inc build/selftest_cosim.vvp
+build: benches/domain.spice benches/stress_save.inc benches/stress_driver.inc benches/stress_core.inc build/selftest_cosim.vvp
 
 benches/stress_driver.inc: FORCE
 	$(PYTHON) scripts/stress_lines.py cells/guardoff.spice xdut driver_vmax driver > $@.tmp && mv $@.tmp $@
@@ -28,6 +28,9 @@ benches/stress_save.inc: FORCE
 
 benches/stress_core.inc: FORCE
 	$(PYTHON) scripts/stress_lines.py cells/guardoff.spice xdut core_vmax $(BLOCKS) > $@.tmp && mv $@.tmp $@
+
+benches/domain.spice: scripts/domain_netlist.py
+	$(PYTHON) scripts/domain_netlist.py > $@.tmp && mv $@.tmp $@
 
 build/selftest_cosim.vvp: rtl/selftest.sv benches/selftest_cosim.sv
 	mkdir -p build

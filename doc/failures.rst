@@ -146,3 +146,37 @@ start of the retest, because the comparator had flagged falsely. The bench now a
 With ``vnh`` only about 1 V above ground in test mode, the pMOS side of the clamp's level shifter
 could not overcome its 2 um cross-coupled nMOS, so the clamp stayed on after ``test_clear`` fell.
 The nMOS pair is now 8 um long and the pMOS inputs and shields 2 um wide.
+
+20 Driver level shifter stuck at the slow corner
+================================================
+
+With ``vnh`` at 1.17 V at ss_1v62_m40c and -40 C, HVT pMOS inputs could not overpower the nMOS
+latch of the driver's level shifter. RVT inputs and latch nMOS of L = 4 um fixed it.
+
+21 Driver stack node lifted above VDD at sleep entry
+====================================================
+
+MP1 and MP2 turned off together, and their gate edge pushed the floating node between them to
+VDD + 0.6 V. MP1 now turns off first, the clamp pulls the MP2-MP3 node down, and MP2 turns off
+last, timed from that node.
+
+22 Level shifter nodes lifted above vnh
+=======================================
+
+The input pMOS's channel charge landed on its floating shield node as it turned off and lifted it
+0.17 V above ``vnh`` at ff_1v98_85c. Cancelling pMOS dummies switched one gate late and their
+junctions leaked into ``vneg``, so a delayed input and 18 fF MIM capacitors cancel the charge.
+
+23 Standby bench lost the sleep state
+=====================================
+
+Initial values on only the slave latches of the clockgen's sleep flip-flops let the first clock
+edge reload them from the masters, so ``gnd_en`` came back on and the footer gate left ``vneg``.
+The bench now sets the master nodes too and drives the clock with 10 ns edges.
+
+24 Standby operating point lost
+===============================
+
+At tt_1v80_27c the standby bench's operating point failed with gmin = 1e-15, so the initial values
+were dropped and ``vneg`` started near 0 V. The standby bench uses gmin = 1e-14, an error of at
+most about 10 pA.

@@ -41,8 +41,9 @@ def run_deck(lines, sources):
         deck = os.path.join(folder, "case.sp")
         with open(deck, "w") as handle:
             handle.write("* stress case\n")
-            handle.write(open(os.path.join(CASE, "cells", "guardoff.spice")).read())
-            handle.write(open(os.path.join(CASE, "cells", "block.spice")).read())
+            for name in ("guardoff.spice", "block.spice"):
+                with open(os.path.join(CASE, "cells", name)) as cell:
+                    handle.write(cell.read())
             handle.write(STANDINS)
             handle.write(sources + "\nxdut a b c 0 guardoff\n")
             handle.write(".control\n" + saves + "\ntran 1u 100u\n" + lines + '\necho "vmax = $&vmax"\n.endc\n.end\n')
