@@ -92,13 +92,13 @@ def main(argv):
         ports = subckts[model]["ports"]
         for path, drain, gate, source in devices(subckts, model, prefix + "." + words[0], dict(zip(ports, resolved))):
             saved.update(n for n in (drain, gate, source) if n not in ("0", "gnd"))
-            for a, b in ((gate, source), (gate, drain), (drain, source)):
+            for label, a, b in (("gs", gate, source), ("gd", gate, drain), ("ds", drain, source)):
                 if a == b:
                     continue
                 lines.append("let stress_v = vecmax(abs(%s - %s))" % (voltage(a), voltage(b)))
                 lines.append("if stress_v gt %s" % figure)
                 lines.append("let %s = stress_v" % figure)
-                lines.append("echo stress %s %s %s $&stress_v" % (figure, path, "gs" if (a, b) == (gate, source) else "gd" if (a, b) == (gate, drain) else "ds"))
+                lines.append("echo stress %s %s %s $&stress_v" % (figure, path, label))
                 lines.append("end")
             count += 1
     if count == 0:
