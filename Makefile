@@ -4,12 +4,12 @@
 
 CONFIG   := signoff/guardoff.toml
 CORNERS  := tt_1v80_27c ss_1v62_m40c ff_1v98_85c
-BENCHES  := cycle standby wake selftest trip
+BENCHES  := cycle standby wake selftest trip mode
 BLOCKS   := pump clockgen rail comparator driver
 PYTHON   ?= python3
 IVERILOG ?= iverilog
 
-.PHONY: all build typ corners mc selftest test unit signoff clean FORCE
+.PHONY: all build typ corners mc crossings selftest test unit signoff clean FORCE
 
 all: build
 
@@ -17,17 +17,25 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: benches/domain.spice benches/stress_save.inc benches/stress_driver.inc benches/stress_core.inc build/selftest_cosim.vvp
+build: benches/domain.spice build/stress_save.inc build/stress_driver.inc build/stress_core.inc build/selftest_cosim.vvp
 
-benches/stress_driver.inc: FORCE
-	$(PYTHON) scripts/stress_lines.py cells/guardoff.spice xdut driver_vmax driver > $@.tmp && mv $@.tmp $@
+# The stress lines follow the netlists, so they are typed out anew on every build. A drawn
+# block is simulated from its extraction, so its nets are named and checked as extracted there.
+DRAWN := pump
 
-# the stress lines follow the netlists, so they are typed out anew on every build
-benches/stress_save.inc: FORCE
-	$(PYTHON) scripts/stress_lines.py --save cells/guardoff.spice xdut core_vmax $(BLOCKS) > $@.tmp && mv $@.tmp $@
+build/stress_driver.inc: FORCE
+	mkdir -p build
+	$(PYTHON) scripts/stress_lines.py $(DRAWN:%=--flat %) cells/guardoff.spice xdut driver_vmax driver > $@.tmp && mv $@.tmp $@
 
-benches/stress_core.inc: FORCE
-	$(PYTHON) scripts/stress_lines.py cells/guardoff.spice xdut core_vmax $(BLOCKS) > $@.tmp && mv $@.tmp $@
+build/stress_save.inc: $(DRAWN:%=build/layout/%.gds) FORCE
+	mkdir -p build
+	for block in $(DRAWN); do signoff extract signoff/$$block.toml $$block || exit 1; done
+	$(PYTHON) scripts/stress_lines.py --save $(DRAWN:%=--flat %) cells/guardoff.spice xdut core_vmax $(BLOCKS) > $@.tmp && mv $@.tmp $@
+
+# after the save lines, which extract the drawn blocks
+build/stress_core.inc: build/stress_save.inc FORCE
+	mkdir -p build
+	$(PYTHON) scripts/stress_lines.py $(DRAWN:%=--flat %) cells/guardoff.spice xdut core_vmax $(BLOCKS) > $@.tmp && mv $@.tmp $@
 
 benches/domain.spice: scripts/domain_netlist.py
 	$(PYTHON) scripts/domain_netlist.py > $@.tmp && mv $@.tmp $@
@@ -48,6 +56,15 @@ corners: build
 	  for corner in $(CORNERS); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
 	done
 
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS      := ss_1v62_m40c ff_1v62_85c ff_1v80_27c_rc_high ss_1v80_27c_rc_low
+CROSS_BENCHES  := pump_block clockgen_block trip wake
+
+crossings: build layout
+	for bench in $(CROSS_BENCHES); do \
+	  for corner in $(CROSSINGS); do signoff sim crossings/guardoff.toml $$bench --corner $$corner || exit 1; done; \
+	done
+
 mc: build
 	for corner in $(CORNERS); do signoff sim $(CONFIG) trip --corner $$corner --samples 30 || exit 1; done
 
@@ -56,13 +73,34 @@ selftest: build
 	vvp -N build/selftest_tb.vvp
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := pump
+
+.PHONY: layout drc lvs pex
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -s $@
+
+drc lvs pex: layout
+	for block in $(LAYOUTS); do signoff run signoff/$$block.toml --only $@ || exit 1; done
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-test: build unit selftest signoff
+test: build layout unit selftest signoff
 
 signoff:
 	@for config in signoff/*.toml; do \

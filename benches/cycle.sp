@@ -58,7 +58,7 @@ rtick tick 0 1meg
 .control
 set num_threads=1
 save v(vvss) v(dom_q) v(dom_clk) v(dom_d)
-.include benches/stress_save.inc
+.include build/stress_save.inc
 tran 1u 87m 0 20u
 
 * ------------------------------------------------------------------------------
@@ -118,13 +118,15 @@ let vneg_jump_mv = 1000 * (vneg_after - vneg_before)
 * ------------------------------------------------------------------------------
 
 let footer_vgd_max = vecmax(abs(v(vgate) - v(vvss)))
-.include benches/stress_driver.inc
-.include benches/stress_core.inc
+.include build/stress_driver.inc
+.include build/stress_core.inc
 let settled = ((time ge 45m) & (time le 60m)) | ((time ge 72m) & (time le 87m))
 let starting = time lt 45m
 let drop1 = v(vneg) - v(xdut.n1)
 let drop2 = v(vneg) - v(xdut.n2)
 let pump_forward_mv = 1000 * max(vecmax(drop1 * settled), vecmax(drop2 * settled))
+let headroom = (v(xdut.vnh) - v(vneg) - v(vdd)) * settled + 10 * (1 - settled)
+let rail_headroom_mv = 1000 * vecmin(headroom)
 let startup_forward_mv = 1000 * max(vecmax(drop1 * starting), vecmax(drop2 * starting))
 
 let phases_met = phase_startup + phase_sleep1 + phase_wake + phase_sleep2
@@ -139,6 +141,7 @@ echo "footer_vgd_max = $&footer_vgd_max"
 echo "vneg_jump_mv = $&vneg_jump_mv"
 echo "pump_forward_mv = $&pump_forward_mv"
 echo "startup_forward_mv = $&startup_forward_mv"
+echo "rail_headroom_mv = $&rail_headroom_mv"
 echo "wake_cycle_ns = $&t_wake_cycle_ns"
 echo "pattern_ok = $&pattern_ok"
 wrdata cycle_wake.txt v(vgate) v(vvss) v(dom_q) v(dom_clk) v(dom_d)

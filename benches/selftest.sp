@@ -84,7 +84,7 @@ set num_threads=1
 * the value that the purely analog benches run with.
 set xtrtol=7
 
-save v(vdd) v(vneg) v(xdut.n1) v(xdut.n2) v(test_en) v(done) v(fin) v(fp) v(rp)
+save v(test_clear) v(vdd) v(vneg) v(xdut.n1) v(xdut.n2) v(test_en) v(done) v(fin) v(fp) v(rp)
 + v(fc8) v(fc7) v(fc6) v(fc5) v(fc4) v(fc3) v(fc2) v(fc1) v(fc0)
 + v(rc8) v(rc7) v(rc6) v(rc5) v(rc4) v(rc3) v(rc2) v(rc1) v(rc0)
 
@@ -136,6 +136,18 @@ if pass
   meas tran vneg_end find v(vneg) at=t_retest_done
   let vneg_end_mv = vneg_end * 1000
   let pass = pass * regulated * (vneg_end lt -0.25)
+end
+
+* vneg as each clear phase ends; the clamp must have brought it to 0 V
+meas tran t_clear1 when v(test_clear)=0.9 fall=1
+meas tran vneg_clear1 find v(vneg) at=t_clear1
+let vneg_clear_first_mv = vneg_clear1 * 1000
+echo "vneg_clear_first_mv = $&vneg_clear_first_mv"
+if pass_first
+  meas tran t_clear2 when v(test_clear)=0.9 fall=2
+  meas tran vneg_clear2 find v(vneg) at=t_clear2
+  let vneg_clear_retest_mv = vneg_clear2 * 1000
+  echo "vneg_clear_retest_mv = $&vneg_clear_retest_mv"
 end
 
 echo "pass = $&pass"

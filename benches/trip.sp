@@ -28,9 +28,13 @@ Rneg    vneg_src vneg     100k
 Cres    vneg     0        50p
 
 * blocks under test
-xclockgen vdd 0 clk 0 0 0 flag phi1 phi2 cmp strobe gnd_en neg_en clockgen
+xclockgen vdd 0 clk 0 0 0 0 flag phi1 phi2 cmp strobe gnd_en neg_en clockgen
 xrail     vdd 0 vneg vnh cmp sn snb rail
 xcmp      vdd 0 vneg vnh vref sn snb strobe flag comparator
+
+* well junctions of the rail and comparator
+xrail_wells 0 vneg vnh rail_wells
+xcmp_wells  0 vneg vnh comparator_wells
 
 * loads of the pump phases, driver steps and flag pin
 Cphi1   phi1     0        1p

@@ -54,11 +54,11 @@ Rdd0  dd_src dd 1k
 
 .control
 set num_threads=1
-tran 0.1n 100n 0 2n
+tran 0.1n 200n 0 2n
 meas tran t_sleep when v(sleep)='vdd/2' fall=1
 meas tran t_high when v(vgate)='vdd-0.05' rise=1
 meas tran vneg_before find v(vneg) at=19n
-meas tran vneg_peak max v(vneg) from=20n to=100n
+meas tran vneg_peak max v(vneg) from=20n to=200n
 let t_wake = (t_high - t_sleep)*1e9
 let vneg_drop = (vneg_peak - vneg_before)*1e3
 echo "t_wake_ns = $&t_wake"

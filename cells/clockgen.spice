@@ -2,7 +2,7 @@
 * clockgen.spice                 clock mux, pump phases, strobe and sleep steps
 * ------------------------------------------------------------------------------
 
-.subckt clockgen vdd vss clk_slow clk_test test_sel sleep flag phi1 phi2 cmp strobe gnd_en neg_en
+.subckt clockgen vdd vss clk_slow clk_test test_sel test_clear sleep flag phi1 phi2 cmp strobe gnd_en neg_en
 
 * clock select
 xts  test_sel tsb vdd vss cg_inv
@@ -20,7 +20,8 @@ xd2 clkd1 clkd2 vdd vss cg_delay
 xcmp clkd2 cmp vdd vss cg_inv
 
 * pump cycle request, only after a decision that vneg is above the trip point
-xflb flag flagb vdd vss cg_inv
+* The clamp holds vneg at 0 V while test_clear is high, so no pump cycle runs against it.
+xflb flag test_clear flagb vdd vss cg_nor2
 
 * self-timed pump cycle: phi2 rises, phi1 falls, phi2 falls, phi1 rises
 * Each step waits for the previous phase node to cross its sense threshold, so the order holds at
@@ -43,8 +44,10 @@ xdrv2 x2 phi2 test_sel tsb vdd vss cg_drive
 xdrv1 x1 phi1 test_sel tsb vdd vss cg_drive
 
 * sleep entry in two clock steps, cleared at once on wake
-xq1 sleep clk sleep q1 vdd vss cg_dffr
-xq2 q1    clk sleep q2 vdd vss cg_dffr
+* The flops' clock stops once the second step is taken, so settled sleep does not toggle them.
+xckf clkb q2 ckf vdd vss cg_nor2
+xq1 sleep ckf sleep q1 vdd vss cg_dffr
+xq2 q1    ckf sleep q2 vdd vss cg_dffr
 xq1b q1 q1b vdd vss cg_inv
 xgnd q1b q2 gnd_en vdd vss cg_nor2
 xq2b q2 q2b vdd vss cg_inv
@@ -86,18 +89,28 @@ xna y a vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 
 xnb y b vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends cg_nor2
 
-* four slow inverters, about 10 ns at typical
+* Rising-edge delay. The rise of m is starved through a stack of long HVT pfets whose gates sit
+* on vss, so their large gate area never switches; only small gates are charged each period. The
+* receiver's pull-up is starved too, which keeps its crowbar current short while m rises slowly.
+* The falling edge passes with little delay.
 .subckt cg_delay a y vdd vss
-xi1 a  d1 vdd vss cg_slowinv
-xi2 d1 d2 vdd vss cg_slowinv
-xi3 d2 d3 vdd vss cg_slowinv
-xi4 d3 y  vdd vss cg_slowinv
+xi1 a  ab vdd vss cg_inv
+xp  m  ab s1  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.06 pd=1.4 ps=0.7
+xn  m  ab vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xs1 s1 vss s2  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8   ad=0.06 as=0.06 pd=0.7 ps=0.7   $ 64 um of HVT channel sets the delay
+xs2 s2 vss s3  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8   ad=0.06 as=0.06 pd=0.7 ps=0.7
+xs3 s3 vss s4  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8   ad=0.06 as=0.06 pd=0.7 ps=0.7
+xs4 s4 vss s5  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8   ad=0.06 as=0.06 pd=0.7 ps=0.7
+xs5 s5 vss s6  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8   ad=0.06 as=0.06 pd=0.7 ps=0.7
+xs6 s6 vss s7  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8   ad=0.06 as=0.06 pd=0.7 ps=0.7
+xs7 s7 vss s8  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8   ad=0.06 as=0.06 pd=0.7 ps=0.7
+xs8 s8 vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8   ad=0.06 as=0.12 pd=0.7 ps=1.4
+xcm m  vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                $ 18 fF, about 20 ns at typical
+xrp mb m  r1  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.06 pd=1.4 ps=0.7
+xrs r1 vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8   ad=0.06 as=0.12 pd=0.7 ps=1.4   $ limits the receiver's crowbar current
+xrn mb m  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xo  mb y  vdd vss cg_inv
 .ends cg_delay
-
-.subckt cg_slowinv a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ long channel sets the delay
-xn y a vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ matched to the pfet's current
-.ends cg_slowinv
 
 * Sense inverters on the phase nodes. One side is a single long device, so the crowbar current
 * over a microsecond edge stays small and the threshold sits near a rail: near ground for senselo,

@@ -26,12 +26,6 @@ xd2     dbottom snb vss   vneg sky130_fd_pr__nfet_01v8 w=0.42 l=2
 xd3     dbottom sn  vss   vneg sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ matches xs3
 
-* tub of the six switches, p-well on vneg, deep n-well on vss
-* The kit's pw2dn diode gives nA to uA of false current in transient at a steady bias (its series
-* resistance scales to about 1e-11 Ohm), so the junction is an off nfet with the tub area on its drain.
-xtub    vss    vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4
-+ ad=72 as=0 pd=36 ps=0                                                       $ tub about 72 um2
-
 * ------------------------------------------------------------------------------
 * StrongARM
 * ------------------------------------------------------------------------------
@@ -74,11 +68,6 @@ xrs3    outfly   strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrs4    outdummy strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* n-well of the StrongARM pMOS on vnh
-* The well junction is the drain of an off pfet, for the same reason as the tub above.
-xnw     vss    vnh vnh    vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4
-+ ad=120 as=0 pd=46 ps=0                                                      $ n-well about 120 um2
 
 * ------------------------------------------------------------------------------
 * Output latch

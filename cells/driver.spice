@@ -29,7 +29,7 @@ xsc1  vss    sd1    vss vss sky130_fd_pr__nfet_01v8     w=5    l=4    ad=2.4    
 xsc2  vss    sd2    vss vss sky130_fd_pr__nfet_01v8     w=5    l=4    ad=2.4    as=2.4    pd=5.96 ps=5.96
 xsc3  vss    sd3    vss vss sky130_fd_pr__nfet_01v8     w=5    l=4    ad=2.4    as=2.4    pd=5.96 ps=5.96
 xsd4n sleepd sd3    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
-xsd4p sleepd sd3    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8   $ wake delay about twice the shifter's at every corner
+xsd4p sleepd sd3    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8   $ at least twice the shifter delay at every corner
 
 * mp1 gate
 * The starved pull-up turns mp1 off slowly, so that its channel charge returns to VDD and does not
@@ -38,9 +38,9 @@ xpn1n pgb sleepd vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=
 xpn2n pgb slp    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xpn1p pgm slp    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.8064 as=0.8064 pd=2.64 ps=2.64
 xpn2p pgb sleepd pgm vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.8064 as=0.8064 pd=2.64 ps=2.64
-xpg1n pg1 pgb vss vss sky130_fd_pr__nfet_01v8     w=4    l=0.25 ad=0.96   as=1.44   pd=1.92 ps=3.92 nf=4   $ L = 0.25 in 1 um fingers, a third of the leakage
+xpg1n pg1 pgb vss vss sky130_fd_pr__nfet_01v8     w=4    l=0.25 ad=0.96   as=1.44   pd=1.92 ps=3.92 nf=4   $ L = 0.25 in 1 um fingers, a quarter of the leakage
 xpg1p pg1 pgb pu1 vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
-xpu1  pu1 vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ starves the turn-off edge to about 10 ns
+xpu1  pu1 vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ starves the turn-off edge
 
 * p2 clamp gate
 * The clamp comes on with sleep and is held on at wake until mp2 conducts. Its slow turn-on keeps
@@ -56,7 +56,7 @@ xcl4p cls    vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4    ad=0.2016 as=
 * mp2 gate
 * On entry mp2 turns off only once the clamp has pulled p2 low. Turning off earlier would leave p1
 * floating and lift it above VDD.
-xp2sn p2lo p2 vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ long nfet puts the threshold near 0.5 V
+xp2sn p2lo p2 vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ long nfet pulls the threshold low
 xp2sp p2lo p2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
 xp2sc vss  p2lo vss vss sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.96   as=0.96   pd=2.96 ps=2.96   $ load against the p2 edge at wake
 xq1n  qb   p2lo qm  vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
@@ -106,14 +106,14 @@ xkcls vss  cls  vss vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.48   as=0
 * ------------------------------------------------------------------------------
 
 * negative step shifter, lna high while negi is high
-xlai1 lasa negbd vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    as=1.92   pd=0.25 ps=4.96  nf=1   $ RVT: flips the latch at ss, -40 C with vnh near 1.2 V
+xlai1 lasa negbd vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    as=1.92   pd=0.25 ps=4.96  nf=1   $ RVT, flips the latch at ss, -40 C with vnh near 1.2 V
 xlas1 lna  vss   lasa vnh  sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1   $ HVT shield, keeps its source above vss at rest
 xlai2 lasb negi  vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    as=1.92   pd=0.25 ps=4.96  nf=1
 xlas2 lnb  vss   lasb vnh  sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1
-* An input device turning off leaves its shield node floating and lifts it above vnh by its channel
-* charge. A capacitor from the opposite input, which falls at the same time, cancels that charge.
-xlad1 lasa negi  sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ 18 fF, cancels the charge of the input device
-xlad2 lasb negbd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* A shield node left floating by its input device was kicked past the rails by the neighbouring
+* edges, so a keeper holds it at vss whenever its input device is off.
+xlak1 lasa negbd vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
+xlak2 lasb negi  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xlan1 lna  lnb   vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ long and weak so that the pMOS side wins
 xlan2 lnb  lna   vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 
@@ -126,8 +126,8 @@ xlbi1 lbsa gndbd vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    a
 xlbs1 gsw  vss   lbsa vnh  sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1
 xlbi2 lbsb gndi  vnh  vnh  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=0.5    as=1.92   pd=0.25 ps=4.96  nf=1
 xlbs2 gswn vss   lbsb vnh  sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.92   as=0.5    pd=4.96 ps=0.25  nf=1
-xlbd1 lbsa gndi  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xlbd2 lbsb gndbd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xlbk1 lbsa gndbd vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
+xlbk2 lbsb gndi  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xlbn1 gsw  gswn  vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xlbn2 gswn gsw   vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 
@@ -138,23 +138,17 @@ xlbn2 gswn gsw   vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.2016 a
 * pMOS stack, mp3 is the cascode and the widest
 xmp1 p1    pg1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40   l=0.5  ad=9.6    as=12     pd=3.84 ps=14.8  nf=8   $ long-channel HVT, stacked for leakage
 xmp2 p2    pg2 p1  vdd sky130_fd_pr__pfet_01v8_hvt w=40   l=0.5  ad=9.6    as=12     pd=3.84 ps=14.8  nf=8
-xmp3 vgate vss p2  vdd sky130_fd_pr__pfet_01v8_hvt w=60   l=0.15 ad=14.4   as=16.8   pd=5.76 ps=16.72 nf=12   $ gate on vss; source held above |Vtp| at vneg
+xmp3 vgate vss p2  vdd sky130_fd_pr__pfet_01v8_hvt w=60   l=0.15 ad=14.4   as=16.8   pd=5.76 ps=16.72 nf=12   $ gate on vss keeps its source above |Vtp|
 
 * p2 clamp, sleep only
 xmcl p2 clampg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.92 as=3.84 pd=0.96 ps=9.92 nf=2   $ holds p2 while mp2's gate edge couples into it
 
 * nMOS stack in the tub, mn1 is the cascode and the widest
-xmn1 vgate vnh a    vneg sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.96   as=0.96   pd=2.96 ps=2.96   $ gate on vnh; source held below vnh - Vtn at VDD
+xmn1 vgate vnh a    vneg sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.96   as=0.96   pd=2.96 ps=2.96   $ gate on vnh keeps its source below vnh - Vtn
 xmn2 a     neg b    vneg sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.48   as=0.48   pd=1.96 ps=1.96   $ only moves 0.5 pC at sleep entry
 xmn3 b     neg vneg vneg sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.48   as=0.48   pd=1.96 ps=1.96
 
 * ground switch
 xmng a gsw vss vneg sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ clears vgate within a 1 us test period
-
-* tub and vnh n-well junctions
-* The tub junction is the drain junction of an off nfet, because the kit's pw2dn diode gives false
-* currents in transient.
-xtub  vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=29 as=0 pd=22 ps=0   $ tub about 29 um2, 22 um
-xwell vss vnh sky130_fd_pr__model__parasitic__diode_ps2dn area=30 perim=22   $ n-well of the shifter pMOS
 
 .ends driver

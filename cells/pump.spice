@@ -14,17 +14,45 @@ xd2 n2   n2   n1  vneg sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.5
 xd3 vneg vneg n2  vneg sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ as stage 2; at rest it has no drain-source voltage
 
 * reservoir, MIM on metal 3 with a second MIM stacked above it, both plates between vneg and vss
-xcr1 vneg vss sky130_fd_pr__cap_mim_m3_1 w=115 l=115         $ 26 pF, 23.5 pF at low capacitance
-xcr2 vss vneg sky130_fd_pr__cap_mim_m3_2 w=115 l=115         $ stacked, 47 pF in all at low capacitance
+* The kit's generator stops a MIM at 30 um a side, so each layer is 16 units.
+* The upper units are 1.2 um narrower to clear the contact strip of the lower ones.
+* In all 53.4 pF, 47.0 pF at low capacitance.
+xcr1_1  vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_2  vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_3  vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_4  vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_5  vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_6  vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_7  vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_8  vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_9  vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_10 vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_11 vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_12 vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_13 vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_14 vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_15 vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr1_16 vneg vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr2_1  vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_2  vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_3  vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_4  vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_5  vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_6  vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_7  vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_8  vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_9  vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_10 vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_11 vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_12 vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_13 vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_14 vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_15 vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
+xcr2_16 vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
 
 * self-test clamp of vneg to vss
 xclamp vss clampg vneg vneg sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long channel: under 2 pA off at 85 C, clears 50 pF in a few us
 xshift vdd vss vneg vnh clear clampg pump_shift
-
-* tub of the clamp and its level shifter, p-well on vneg
-* The kit's junction diode subcircuits give false microamp currents in these runs, so the tub junction
-* is the drain junction of an off nfet of the tub's area.
-xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=40 as=0 pd=26 ps=0   $ clamp and shifter tub, about 40 um2
 
 .ends pump
 
@@ -47,8 +75,5 @@ xsb out  vss nb vnh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 * cross-coupled nMOS to vneg
 xna outb out  vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ long and weak: the pMOS side must win with vnh near 1 V
 xnb out  outb vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-
-* n-well of the pMOS on vnh, drawn as the drain junction of an off pfet
-xnw vss vnh vnh vnh sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=20 as=0 pd=18 ps=0   $ shifter n-well, about 20 um2
 
 .ends pump_shift

@@ -4,60 +4,111 @@
 
 .subckt rail vdd vss vneg vnh cmp sn snb
 
-* doubler clocks, vdd domain
-xi1 cmp  ck   vss vdd rl_inv
-xi2 ck   ckb  vss vdd rl_inv
-xi3 ckb  ckx  vss vdd rl_inv
+* ------------------------------------------------------------------------------
+* Doubler
+* ------------------------------------------------------------------------------
 
-* flying capacitors, bottom plates on the clocks
-xca ta ckb sky130_fd_pr__cap_mim_m3_1 w=27 l=27              $ 1.5 pF: under 0.1 V short of vneg + VDD at 150 fC a period
-xcb tb ckx sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* plate clocks, vdd domain
+* Both plate drivers take their inputs from the predriver chain, never from a plate. When one plate
+* waited for the other to cross a threshold, its top was held on vneg by the opposite nfet while its
+* bottom rose, and the plate charge went into vneg.
+xi1 cmp  cka  vss vdd rl_pre
+xi2 cka  ckb  vss vdd rl_pre
+xda cka  pa   vss vdd rl_drive
+xdb ckb  pb   vss vdd rl_drive
 
-* cross-coupled doubler, both tops swing between vneg and vnh
-xna ta tb vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ tub nfet, small: it only tops up the plates
-xnb tb ta vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xpa ta tb vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xpb tb ta vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* flying capacitors, a second MIM stacked on each with the plates swapped
+* The plates of the lower MIM face the substrate, so the clock drives them and the tops stay light.
+xca1 ta pa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5           $ 3.9 pF in all: vnh settles about q/C short
+xca2 pa ta sky130_fd_pr__cap_mim_m3_2 w=30.3 l=31.5
+xcb1 tb pb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcb2 pb tb sky130_fd_pr__cap_mim_m3_2 w=30.3 l=31.5
 
-* hold capacitor between vnh and vneg, so vnh follows every pump step
-xch vnh vneg sky130_fd_pr__cap_mim_m3_1 w=32 l=32            $ 2 pF, under 0.1 V of droop a half period
+* cross-coupled switches, both tops swing between vneg and vnh
+xna ta tb vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xnb tb ta vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpa ta tb vnh  vnh  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpb tb ta vnh  vnh  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* non-overlapping switch phases in the vneg..vnh domain
-* ta is high in the compare half (cmp = 1), tb in the sample half. Each phase rises only after the
-* other has fallen and passed two inverters.
-xg1 tb   snbd snr  vneg vnh rl_nor2
-xg2 ta   snd  snbr vneg vnh rl_nor2
-xd1 snr  snr1 vneg vnh rl_inv
-xd2 snr1 snd  vneg vnh rl_inv
-xd3 snbr snb1 vneg vnh rl_inv
-xd4 snb1 snbd vneg vnh rl_inv
+* hold capacitors
+* Most of the hold capacitance sits on vdd, so vnh rises with the supply at power-up while vneg is
+* still at 0 V, and the strobe and switch-gate loads dip vnh by 10 to 20 mV. The part on vneg
+* lets vnh follow a pump step in part until the next plate edge.
+xcn  vnh vneg sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5         $ 0.5 pF
+xcv1 vnh vdd  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5         $ 3.9 pF in all, stacked as the flying ones
+xcv2 vdd vnh  sky130_fd_pr__cap_mim_m3_2 w=30.3 l=31.5
+
+* ------------------------------------------------------------------------------
+* Comparator switch phases, vneg..vnh domain
+* ------------------------------------------------------------------------------
+
+* ta is high in the compare half (cmp = 1), tb in the sample half. Each gate takes the other
+* phase from the buffered output, so a phase rises only once the other has fallen at the switch
+* gates themselves. The top plate drives the pMOS next to the output and never the middle-node
+* nfet, whose gate would then see the plate's overshoot against the low output.
+xg1 snb tb snr  vneg vnh rl_nor2
+xg2 sn  ta snbr vneg vnh rl_nor2
 xo1 snr  sn   vneg vnh rl_buf
 xo2 snbr snb  vneg vnh rl_buf
 
-* tub of the vneg-domain nfets and n-well of the pMOS on vnh, as off-device junctions
-xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=60 as=0 pd=32 ps=0   $ tub about 60 um2
-xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=40 as=0 pd=26 ps=0   $ n-well about 40 um2
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* The kit's MIM model has no bottom-plate parasitic, so each met3 plate carries its own estimate
+* (12.4 aF/um2 and 41 aF/um to substrate) until the block is drawn.
+cw_pa  pa  vss 18f
+cw_pb  pb  vss 18f
+cw_ta  ta  vss 2f
+cw_tb  tb  vss 2f
+cw_vnh vnh vss 4f
 
 .ends rail
 
 * ------------------------------------------------------------------------------
-* rail gates, supplies as ports so that one cell serves both domains
+* Rail gates, supplies as ports so that one cell serves both domains
 * ------------------------------------------------------------------------------
 
+* No pfet_01v8_hvt of 0.42/0.5 here: at ss that bin leaks 18 nA at -40 C and 0.4 uA at 85 C.
 .subckt rl_inv a y lo hi
-xp y a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
-xn y a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xp y a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xn y a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends rl_inv
 
+* switch gate buffer
+* The falling edge of the output is starved by a long nfet whose gate sits on hi. A fast fall kicked
+* the NOR outputs fed back from it 0.2 V below vneg, and a long switching device kicked the output
+* itself just as far through its own gate capacitance.
 .subckt rl_buf a y lo hi
-xi1 a m lo hi rl_inv
-xp  y m hi hi sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1   ad=0.23 as=0.23 pd=2.2 ps=2.2   $ drives the comparator switch gates
-xn  y m lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xp1 m a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xn1 m a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
+xp2 y m hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xn2 y m s  lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.06 pd=1.4 ps=0.7
+xn3 s hi lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.06 as=0.12 pd=0.7 ps=1.4
 .ends rl_buf
 
+* The pMOS stack's middle node follows the output while a is high, so it never floats.
 .subckt rl_nor2 a b y lo hi
-xpa m a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.06 as=0.12 pd=0.7 ps=1.4
-xpb y b m  hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.06 pd=1.4 ps=0.7
+xpa m a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.06 as=0.12 pd=0.7 ps=1.4
+xpb y b m  hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.06 pd=1.4 ps=0.7
+xnm m a y  lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.06 as=0.06 pd=0.7 ps=0.7
 xna y a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xnb y b lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends rl_nor2
+
+* predriver, short channels for sharp edges into the plate drivers
+.subckt rl_pre a y lo hi
+xp y a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.2 ps=2.2
+xn y a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+.ends rl_pre
+
+* plate driver
+* Weak on purpose. A flying capacitor carries no charge while it moves, so a strong driver swings both
+* plates of it in a fraction of a ns: the tops then overshoot vnh and vneg before the cross-coupled
+* switches follow, and their edges kick every vneg-domain gate that they drive. The long pull-down
+* device has its gate on hi, so its gate capacitance does not couple the plate back into a.
+.subckt rl_drive a y lo hi
+xp y a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xn y a s  lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.4 ps=0.7
+xs s hi lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.06 as=0.12 pd=0.7 ps=1.4
+.ends rl_drive

@@ -8,12 +8,11 @@ Each entry gives a failure met while the blocks were designed, its cause and its
 =========================================
 
 A pump with a ``sky130_fd_pr__model__parasitic__diode_pw2dn`` of 40 um2 for its tub drew 320 nA
-from ``vneg`` at ff_1v98_85c in an operating point, while every device reported picoamps, and a
-transient with the pump free-running ran away to -17 V. The current scaled with the diode's area
-and changed sign with its polarity, and ``sky130_fd_pr__diode_pw2nd_05v5`` did the same. The
-cause inside the kit's diode subcircuits under the kit's scale option was not found. Every tub and
-``vnh`` n-well junction is now the drain junction of an off nfet or pfet of the same area, whose
-BSIM4 junction model gives currents consistent with the device leakage.
+from ``vneg`` at ff_1v98_85c in an operating point, and a free-running pump ran away to -17 V. The
+polarity of that first netlist was not recorded, and the current matches a diode connected forward
+(a lone pw2dn of 40 um2 conducts 31 nA at 0.35 V forward, ss, 85 C). Entry 25 shows the same kit
+diodes, connected with the anode on the p side, failing in the macro as well, so each well
+junction stays the drain junction of an off device of the well's area.
 
 2 Clamp level shifter inverted
 ==============================
@@ -180,3 +179,45 @@ The bench now sets the master nodes too and drives the clock with 10 ns edges.
 At tt_1v80_27c the standby bench's operating point failed with gmin = 1e-15, so the initial values
 were dropped and ``vneg`` started near 0 V. The standby bench uses gmin = 1e-14, an error of at
 most about 10 pA.
+
+25 Kit well diodes wrong in the macro
+=====================================
+
+With every tub as a pw2dn from ``vneg`` (anode) to vss and every ``vnh`` n-well as a ps2dn from vss
+(anode) to ``vnh``, a test-mode run at tt_1v80_27c held ``vneg`` at -23 mV while the pump
+delivered 0.56 uA, because the tub diodes returned 0.58 uA into ``vneg``, and the n-well diodes
+drew 0.9 nA from ``vnh`` at 1.5 V. Alone, the same pw2dn gives no current at all in a DC sweep
+with its anode on a source and its cathode on ground, and a ps2dn of 120 um2 leaks 1.4 pA at
+1.35 V. Without the tub diodes ``vneg`` fell to -0.37 V in the same run. The junctions are the
+off-device drain junctions again, now in ``cells/wells.spice`` beside the blocks rather than in
+the leaf cells, so that each leaf cell matches its layout.
+
+26 Retest clamp held off by a low vnh
+=====================================
+
+The retest from a regulated ``vneg`` never cleared ``vneg``: with ``test_clear`` high for 16
+cycles, ``vneg`` stayed at -0.37 V at tt_1v80_27c. ``vnh`` sat at only 1.0 V above ground
+(1.39 V above ``vneg``, 0.41 V short of VDD), and the clamp's level shifter, whose pMOS shields
+have their gates on vss, could not flip its latch from that supply. The first test passes
+because it starts with ``vneg`` near 0 V, where ``vnh`` is 0.37 V higher. The cause is the short
+rail (design review case R18).
+
+27 Delay lines of long inverters switched most of the standby charge
+====================================================================
+
+Each of the clockgen's two delay lines was four inverters of L = 4 um and 8 um, and their gate
+area alone took about 0.65 pC from VDD each period. At tt_1v80_27c, 27 C, the clockgen moved
+841 fC a skipped period. Each delay is now one stage whose rising edge is starved through a stack
+of long HVT pfets with their gates held on vss, into 18 fF, followed by a receiver with a starved
+pull-up. The clockgen moves 446 fC a skipped period in the clockgen block bench, of which about
+160 pA is static leakage. Strobe widths are 21 ns (tt_1v80_27c), 86 ns (ss_1v62_m40c) and 9 ns
+(ff_1v98_85c).
+
+28 Shield nodes of the driver's shifters floating
+=================================================
+
+Each driver shifter's shield node floated while its input pMOS was off, and the 18 fF capacitors
+that cancelled the input's channel charge coupled the opposite input's edge into it, which put
+2.3 V to 2.5 V across the input pMOS at every corner. The capacitors are gone, and a minimum nfet
+gated with the input pMOS holds each shield node at vss while that pMOS is off.
+

@@ -1,0 +1,33 @@
+* ------------------------------------------------------------------------------
+* wells.spice                    well junctions of each block
+* ------------------------------------------------------------------------------
+
+* Neither the BSIM4 cards nor Magic's extraction show the junctions of the deep n-well tubs and of
+* the n-wells on vnh, so they are added beside each block from its drawn area, or its estimated
+* area until it is drawn.
+* The kit's pw2dn and ps2dn diodes are not used. Placed in the macro, pw2dn fed 0.58 uA into vneg
+* at 23 mV of reverse bias and ps2dn drew 0.9 nA from vnh, while alone each leaked picoamps. Each
+* junction is therefore the drain junction of an off device with the well's area and perimeter:
+* an nfet drain on vss in a body on vneg for a tub, a pfet drain on vss in a body on vnh for an
+* n-well. Both read higher than the kit's diodes alone (39 pA against 1.2 pA for 40 um2 of tub at
+* ss, 1.62 V, 85 C), so the standby figures carry that margin.
+
+.subckt pump_wells vss vneg vnh
+xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=96.3 as=0 pd=39.3 ps=0   $ drawn tub: transfer devices, clamp, shifter
+xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=42.1 as=0 pd=26.4 ps=0   $ drawn shifter n-well
+.ends pump_wells
+
+.subckt rail_wells vss vneg vnh
+xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=60  as=0 pd=32 ps=0
+xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=40  as=0 pd=26 ps=0
+.ends rail_wells
+
+.subckt comparator_wells vss vneg vnh
+xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=72  as=0 pd=36 ps=0   $ six sampling switches
+xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=120 as=0 pd=46 ps=0   $ StrongARM pMOS
+.ends comparator_wells
+
+.subckt driver_wells vss vneg vnh
+xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=29  as=0 pd=22 ps=0   $ nMOS stack and shifters
+xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=30  as=0 pd=22 ps=0   $ shifter pMOS
+.ends driver_wells
