@@ -60,6 +60,8 @@ xneg q2b neg_en vdd vss cg_inv
 * ------------------------------------------------------------------------------
 
 * Gates use L = 0.5 nfets and L = 1 hvt pfets: standby leakage, not speed, sets their size.
+* The middle node of a stack floats while both its devices are off, and the gate edges kicked it
+* past the supply until its junction clamped it, so each carries a MOS load of about 3.6 fF.
 
 .subckt cg_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -71,6 +73,7 @@ xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
 xna y a m   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.06 pd=1.4 ps=0.7
 xnb m b vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.06 as=0.12 pd=0.7 ps=1.4
+xkm vdd m vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4   $ stack node load, see below
 .ends cg_nand2
 
 .subckt cg_nand3 a b c y vdd vss
@@ -80,6 +83,8 @@ xpc y c vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 
 xna y  a m1  vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.5 ad=0.12 as=0.06 pd=1.4 ps=0.7
 xnb m1 b m2  vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.5 ad=0.06 as=0.06 pd=0.7 ps=0.7
 xnc m2 c vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.5 ad=0.06 as=0.12 pd=0.7 ps=1.4
+xk1 vdd m1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1  ad=0.12 as=0.12 pd=1.4 ps=1.4
+xk2 vdd m2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1  ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends cg_nand3
 
 .subckt cg_nor2 a b y vdd vss
@@ -87,6 +92,7 @@ xpa m a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.06 as=0.12 pd=0.7 
 xpb y b m   vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.06 pd=1.4 ps=0.7
 xna y a vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xnb y b vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xkm vss m vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4   $ stack node load, see below
 .ends cg_nor2
 
 * Rising-edge delay. The rise of m is starved through a stack of long HVT pfets whose gates sit

@@ -4,8 +4,6 @@
 
 .subckt driver vdd vss vneg vnh sleep gnd_en neg_en vgate
 
-.include cells/driver_wires.spice
-
 * ------------------------------------------------------------------------------
 * VDD-domain logic
 * ------------------------------------------------------------------------------

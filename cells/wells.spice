@@ -28,6 +28,6 @@ xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=120 as=0 pd=46 ps=
 .ends comparator_wells
 
 .subckt driver_wells vss vneg vnh
-xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=29  as=0 pd=22 ps=0   $ nMOS stack and shifters
-xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=30  as=0 pd=22 ps=0   $ shifter pMOS
+xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=72.9 as=0 pd=36.4 ps=0   $ drawn tub: nMOS stack and shifters
+xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=73.5 as=0 pd=35.7 ps=0   $ drawn shifter n-well
 .ends driver_wells
