@@ -50,15 +50,16 @@ xwell 0 vneg vnh rail_wells
 * ------------------------------------------------------------------------------
 
 * StrongARM on vnh
-* The tail charges a node to vnh during the strobe and the reset switches return it to vss. 73 fF
-* takes the 101 fC a period that the comparator drew from vnh in the trip bench's circuit (clockgen,
-* rail and comparator, vneg at -0.35 V) at tt_1v80_27c; 95 to 110 fC at the other corners.
+* The tail charges a node to vnh during the strobe and the reset switches return it to vss. With
+* 73 fF the load takes 99, 87 and 127 fC a period at tt, ss and ff. The comparator itself, run with
+* clockgen and the rail as in the trip bench at vneg = -0.35 V, took 104, 70 and 162 fC, so this
+* load is about 35 fC light at ff_1v98_85c.
 vis   vnh      vnh_sa   0
 xstp  sa       strobe_b vnh_sa   vnh_sa   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstn  sa       strobe_b 0        0        sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4  ps=1.4
 csa   sa       0        73f
 
-* comparator switch gates, sampling and dummy sides
+* comparator switch gates, sampling and dummy sides, with their wires
 xsn1  vneg     sn       vneg     vneg     sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsn2  vneg     sn       vneg     vneg     sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsb1  vneg     snb      vneg     vneg     sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4  ps=1.4
@@ -68,8 +69,9 @@ xsb4  vneg     snb      vneg     vneg     sky130_fd_pr__nfet_01v8     w=0.42 l=2
 cwsn  sn       0        3f
 cwsnb snb      0        3f
 
-* Driver in settled sleep: its level shifters draw a static current from vnh, the largest vnh
-* load at ff_1v98_85c.
+* Driver in settled sleep, whose level shifters draw a static current from vnh. It is the largest
+* vnh load at ff_1v98_85c, so the driver itself stands here. The pump's clamp shifter (below 10 pA
+* at tt_1v80_27c and at 85 C) is left out.
 vid   vnh      vnh_drv  0
 rsl   vdd      sleep    1k
 rgnd  gnd_en   0        1k
@@ -85,6 +87,7 @@ set num_threads=1
 save v(vdd) v(vneg) v(vnh) v(cmp) v(sn) v(snb) i(vi) i(vis) i(vid)
 + v(xrail.ta) v(xrail.tb) v(xrail.pa) v(xrail.pb) v(xrail.cka) v(xrail.ckb)
 + v(xrail.snr) v(xrail.snbr) v(xrail.xg1.m) v(xrail.xg2.m) v(xrail.xo1.m) v(xrail.xo2.m)
++ v(xrail.xo1.s) v(xrail.xo2.s) v(xrail.xda.s) v(xrail.xdb.s)
 * times, with ttest as in the sources
 let tsettle = 17m
 let ttest = 19m
@@ -122,18 +125,18 @@ echo "top_below_vneg_mv = $&top_below_vneg_mv"
 echo "i_driver_vnh_pa = $&i_driver_vnh_pa"
 echo "i_rail_quiet_pa = $&i_rail_quiet_pa"
 
-* start-up with vneg at 0 V
-meas tran vnh_1 find v(vnh) at=0.4m
-meas tran vnh_2 find v(vnh) at=0.9m
-meas tran vnh_3 find v(vnh) at=1.4m
+* start-up with vneg at 0 V: after the supply ramp, then just before the second and third plate edges
+meas tran hr_1 find headroom at=0.4m
+meas tran hr_2 find headroom at=0.9m
+meas tran hr_3 find headroom at=1.4m
 meas tran hr_up min headroom from=0.5m to=2m
-let startup_vnh_0p4ms_mv = 1000*vnh_1
-let startup_vnh_0p9ms_mv = 1000*vnh_2
-let startup_vnh_1p4ms_mv = 1000*vnh_3
+let startup_headroom_0p4ms_mv = 1000*hr_1
+let startup_headroom_0p9ms_mv = 1000*hr_2
+let startup_headroom_1p4ms_mv = 1000*hr_3
 let startup_headroom_mv = 1000*hr_up
-echo "startup_vnh_0p4ms_mv = $&startup_vnh_0p4ms_mv"
-echo "startup_vnh_0p9ms_mv = $&startup_vnh_0p9ms_mv"
-echo "startup_vnh_1p4ms_mv = $&startup_vnh_1p4ms_mv"
+echo "startup_headroom_0p4ms_mv = $&startup_headroom_0p4ms_mv"
+echo "startup_headroom_0p9ms_mv = $&startup_headroom_0p9ms_mv"
+echo "startup_headroom_1p4ms_mv = $&startup_headroom_1p4ms_mv"
 echo "startup_headroom_mv = $&startup_headroom_mv"
 
 * vneg swept from 0 V to -0.45 V and back to -0.35 V
@@ -183,6 +186,10 @@ let g1m = v(xrail.xg1.m)
 let g2m = v(xrail.xg2.m)
 let o1m = v(xrail.xo1.m)
 let o2m = v(xrail.xo2.m)
+let o1s = v(xrail.xo1.s)
+let o2s = v(xrail.xo2.s)
+let das = v(xrail.xda.s)
+let dbs = v(xrail.xdb.s)
 set na = ( cmp cmp cka cka ckb ckb pa pa pb pb cmp cka cka ckb )
 set nb = ( gnd vdd gnd vdd gnd vdd gnd vdd gnd vdd cka ckb pa pb )
 set na = ( $na ta ta tb ta tb vnh snr snr snbr snbr sn sn snb snb )
@@ -191,9 +198,13 @@ set na = ( $na g1m g1m g1m g1m tb snb g2m g2m g2m g2m ta sn )
 set nb = ( $nb vnh tb snb snr snr snr vnh ta sn snbr snbr snbr )
 set na = ( $na o1m o1m o1m o1m o2m o2m o2m o2m )
 set nb = ( $nb vneg vnh snr sn vneg vnh snbr snb )
+set na = ( $na o1s o1s o1s o1s o2s o2s o2s o2s das das das dbs dbs dbs )
+set nb = ( $nb vneg vnh sn o1m vneg vnh snb o2m gnd vdd pa gnd vdd pb )
+set na = ( $na g1m g2m das dbs )
+set nb = ( $nb vneg vneg cka ckb )
 let smax = 0
 let k = 1
-while k le 48
+while k le 66
   let x = vecmax(w*abs($na[$&k] - $nb[$&k]))
   if x gt smax
     let smax = x
@@ -203,6 +214,5 @@ while k le 48
 end
 echo "rail_stress_max_v = $&smax"
 echo "worst pair $worst"
-wrdata /tmp/rail_blk.txt v(vnh) v(vneg) v(xrail.ta) v(xrail.tb) i(vid) i(vi) v(sn) v(snb) i(vis) v(vdd) v(xrail.xg2.m) v(xrail.snbr) v(xrail.xg1.m) v(xrail.snr) v(xrail.pa) v(xrail.pb) v(xrail.cka) v(xrail.ckb) v(cmp)
 .endc
 .end

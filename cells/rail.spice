@@ -25,15 +25,18 @@ xcb1 tb pb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcb2 pb tb sky130_fd_pr__cap_mim_m3_2 w=30.3 l=31.5
 
 * cross-coupled switches, both tops swing between vneg and vnh
-xna ta tb vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnb tb ta vneg vneg sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* The falling top undershoots vneg by the gap of vnh below vneg + VDD, and the rising one overshoots
+* vnh by as much, so for a moment the pair sees VDD plus twice the gap. The nfets are the stronger
+* side: they pull the falling top back to vneg within the edge.
+xna ta tb vneg vneg sky130_fd_pr__nfet_01v8     w=0.84 l=0.5 ad=0.23 as=0.23 pd=2.2 ps=2.2
+xnb tb ta vneg vneg sky130_fd_pr__nfet_01v8     w=0.84 l=0.5 ad=0.23 as=0.23 pd=2.2 ps=2.2
 xpa ta tb vnh  vnh  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xpb tb ta vnh  vnh  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * hold capacitors
 * Most of the hold capacitance sits on vdd, so vnh rises with the supply at power-up while vneg is
-* still at 0 V, and the strobe and switch-gate loads dip vnh by 10 to 20 mV. The part on vneg
-* lets vnh follow a pump step in part until the next plate edge.
+* still at 0 V, and the strobe dips vnh by about 20 mV. The part on vneg lets vnh follow a pump
+* step in part until the next plate edge.
 xcn  vnh vneg sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5         $ 0.5 pF
 xcv1 vnh vdd  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5         $ 3.9 pF in all, stacked as the flying ones
 xcv2 vdd vnh  sky130_fd_pr__cap_mim_m3_2 w=30.3 l=31.5
@@ -55,13 +58,7 @@ xo2 snbr snb  vneg vnh rl_buf
 * Wire loads
 * ------------------------------------------------------------------------------
 
-* The kit's MIM model has no bottom-plate parasitic, so each met3 plate carries its own estimate
-* (12.4 aF/um2 and 41 aF/um to substrate) until the block is drawn.
-cw_pa  pa  vss 18f
-cw_pb  pb  vss 18f
-cw_ta  ta  vss 2f
-cw_tb  tb  vss 2f
-cw_vnh vnh vss 4f
+.include cells/rail_wires.spice
 
 .ends rail
 
@@ -70,10 +67,6 @@ cw_vnh vnh vss 4f
 * ------------------------------------------------------------------------------
 
 * No pfet_01v8_hvt of 0.42/0.5 here: at ss that bin leaks 18 nA at -40 C and 0.4 uA at 85 C.
-.subckt rl_inv a y lo hi
-xp y a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xn y a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
-.ends rl_inv
 
 * switch gate buffer
 * The falling edge of the output is starved by a long nfet whose gate sits on hi. A fast fall kicked
@@ -83,7 +76,7 @@ xn y a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps
 xp1 m a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xn1 m a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
 xp2 y m hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xn2 y m s  lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.06 pd=1.4 ps=0.7
+xn2 y m  s  lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.4 ps=0.7
 xn3 s hi lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.06 as=0.12 pd=0.7 ps=1.4
 .ends rl_buf
 
@@ -96,9 +89,9 @@ xna y a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps
 xnb y b lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends rl_nor2
 
-* predriver, short channels for sharp edges into the plate drivers
+* predriver
 .subckt rl_pre a y lo hi
-xp y a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.2 ps=2.2
+xp y a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xn y a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends rl_pre
 
@@ -106,9 +99,9 @@ xn y a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps
 * Weak on purpose. A flying capacitor carries no charge while it moves, so a strong driver swings both
 * plates of it in a fraction of a ns: the tops then overshoot vnh and vneg before the cross-coupled
 * switches follow, and their edges kick every vneg-domain gate that they drive. The long pull-down
-* device has its gate on hi, so its gate capacitance does not couple the plate back into a.
+* device next to the plate has its gate on hi, so no gate capacitance couples the plate back into a.
 .subckt rl_drive a y lo hi
 xp y a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xn y a s  lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.4 ps=0.7
-xs s hi lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.06 as=0.12 pd=0.7 ps=1.4
+xs y hi s  lo sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.06 pd=1.4 ps=0.7
+xn s a  lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.7 ps=1.4
 .ends rl_drive

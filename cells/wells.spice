@@ -18,8 +18,8 @@ xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=42.1 as=0 pd=26.4 
 .ends pump_wells
 
 .subckt rail_wells vss vneg vnh
-xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=60  as=0 pd=32 ps=0
-xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=40  as=0 pd=26 ps=0
+xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=80  as=0 pd=37 ps=0   $ 14 nfets
+xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=40  as=0 pd=27 ps=0   $ 10 pfets
 .ends rail_wells
 
 .subckt comparator_wells vss vneg vnh
