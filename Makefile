@@ -21,7 +21,7 @@ build: benches/domain.spice build/stress_save.inc build/stress_driver.inc build/
 
 # The stress lines follow the netlists, so they are typed out anew on every build. A drawn
 # block is simulated from its extraction, so its nets are named and checked as extracted there.
-DRAWN := pump driver
+DRAWN := pump driver clockgen
 
 build/stress_driver.inc: FORCE
 	mkdir -p build
@@ -78,7 +78,7 @@ selftest: build
 
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := pump driver
+LAYOUTS := pump driver clockgen
 
 .PHONY: layout drc lvs pex
 
@@ -89,6 +89,8 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	test -s $@
+
+build/layout/clockgen.gds: layout/clockgen_tables.tcl
 
 drc lvs pex: layout
 	for block in $(LAYOUTS); do signoff run signoff/$$block.toml --only $@ || exit 1; done

@@ -99,3 +99,114 @@ The table below lists each failing case, its severity, the fix and its coverage.
      - The standby bench measures the supply charge of one pump cycle, the pump step and the
        droop rate of ``vneg``, and adds the refresh current that they give to the quiet current.
      - standby, printed ``pump_charge_pc``, ``pump_step_mv`` and ``droop_mv_per_ms``
+
+3 Review of the first cut
+=========================
+
+The first cut was read as netlists and benches and measured on a clean-clone sign-off run and
+single-device probes. The table below gives each case found, its fix and the run that covers it.
+A case marked open has no passing run yet, and its row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The standby reference copy was limited by the bench domain, whose 32 inverters leak less
+       than the footer, so its drain never reached VDD and the ratio read 5.28 at ss where the
+       footer alone gives about 0.24.
+     - serious
+     - Each footer's drain current is read from its own source, and a kit resistor of about
+       100 kOhm from each virtual ground to VDD stands for the rest of a real always-off domain.
+       The bench prints both drains' drop below VDD and no ratio where either exceeds 20 mV.
+     - standby, ``footer_drain_drop_mv`` and ``reference_drain_drop_mv``
+   * - R14
+     - The standby window was not shown settled, and a negative droop gave a negative refresh
+       current that lowered the overhead.
+     - serious
+     - No figure unless ``vneg`` lies in its window, the gate is within 5 mV of ``vneg``, both
+       sleep-entry steps are done, both drains are within 20 mV of VDD and ``vneg`` droops.
+     - standby, ``settled_state``
+   * - R15
+     - The always-on blocks switched about 1.8 pC a settled period.
+     - serious
+     - The clockgen's long-inverter delay lines became starved single stages, and its sleep
+       flops stop clocking once entry is done. The rail's plate clocks no longer fight the
+       cross-coupled pair. The standby bench splits supply charge and static current by block.
+     - standby, ``q_BLOCK_fc`` and ``i_BLOCK_pa``; open against the 0.2 pC allowance
+   * - R16
+     - The driver's shifter shield nodes floated and were kicked, 2.3 to 2.5 V across the input
+       pMOS.
+     - serious
+     - The charge-cancelling capacitors are gone, and a keeper holds each shield node at vss
+       while its input is off.
+     - cycle, ``driver_stress``
+   * - R17
+     - Nodes beyond the rails in the clockgen's stacks and delay lines and in the comparator.
+     - serious
+     - Stack middle nodes carry a MOS load; the delay lines were replaced. A NOR pull-up stack
+       node is still kicked to its junction clamp.
+     - cycle, ``core_stress``; open
+   * - R18
+     - The rail was 0.35 to 0.45 V short of ``vneg`` + VDD at every corner, and its top plates
+       fell 0.35 V below ``vneg``.
+     - serious
+     - The second plate clock came from the first plate's slow node, so the first top plate was
+       held on ``vneg`` while its bottom rose and its charge went into ``vneg``. Both plates are
+       now driven from the predriver chain, the flying capacitors are 3.9 pF stacked MIMs and
+       the hold capacitance sits mostly on VDD.
+     - rail block bench and cycle, ``rail_headroom``
+   * - R19
+     - The retest from a regulated ``vneg`` never flagged.
+     - serious
+     - The clamp's shifter could not flip from a ``vnh`` only 1 V above ground, so the clamp
+       never cleared ``vneg``. With the rail repaired both clears reach 0 V.
+     - selftest, ``vneg_clear_first_mv`` and ``vneg_clear_retest_mv``
+   * - R20
+     - Trip offset and mismatch: sigma about 15 mV at tt, systematic error 11.5 mV.
+     - serious
+     - Larger input pair and latch, flying capacitor about 2 pF.
+     - trip, ``trip_point_mismatch``
+   * - R21
+     - Well junctions were stood in by off-device drain junctions in the leaf cells.
+     - serious
+     - The kit's pw2dn and ps2dn were tried and fail in the macro (design failure 25), so the
+       stand-ins remain, now in ``cells/wells.spice`` beside the blocks at drawn areas, which
+       keeps each leaf cell equal to its layout.
+     - standby, ``vneg_leak_pa``
+   * - R22
+     - The cycle bench took 13 to 14 minutes a corner; the stress includes were committed.
+     - minor
+     - The stress includes are built into ``build/`` on every build.
+     - CI time
+   * - R23
+     - Deciding every Nth period would cut the pump's capacity.
+     - serious
+     - Not used yet: every period decides.
+     - none yet
+   * - R24
+     - The 0.2 pC allowance cannot include the pump's refresh.
+     - minor
+     - The standby bench prints the refresh apart from each block's charge.
+     - standby, ``q_refresh_fc``
+   * - R25
+     - The trip budget failed as sized.
+     - serious
+     - As R20.
+     - trip, ``trip_point_mismatch``
+   * - R26
+     - The pump ran against the clamp during the clear phase.
+     - serious
+     - The clockgen takes ``test_clear`` and requests no pump cycle while it is high.
+     - selftest, ``vneg_clear_first_mv``
+   * - R27
+     - Sleep entry from awake stalls at the ground step.
+     - serious
+     - Open. At ss_1v62_m40c, started awake from an operating point, ``vnh`` sits 0.34 to
+       0.6 V short of ``vneg`` + VDD and neither driver shifter flips.
+     - mode bench, ``mode_entry``
