@@ -4,7 +4,6 @@
 * ------------------------------------------------------------------------------
 
 .include cells/wells.spice
-.include benches/domain.spice
 
 * ------------------------------------------------------------------------------
 * Macro blocks, one ammeter a block supply
@@ -33,30 +32,27 @@ xnpn1 0 vneg n1 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 xnpn2 0 vneg n2 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 
 * ------------------------------------------------------------------------------
-* Footers and domains
+* Footers
 * ------------------------------------------------------------------------------
 
 * Each footer's drain current is read from a source between it and its virtual ground. A real
 * always-off domain leaks far more than its footer, so a kit resistor from each virtual ground to
-* VDD stands for the rest of it and holds the footer's drain within 20 mV of VDD.
-Vdom     vddd 0 {vdd}
-Vref_dom vddr 0 {vdd}
+* VDD stands for it and holds the footer's drain within 20 mV of VDD. The bench domain of hd cells
+* is left out here: in settled sleep it does no more than that, and with gmin at 1e-14 its floating
+* nodes made the run about ten times slower.
+Vtie vtie 0 {vdd}
 
 * macro's footer, asleep
-xfooter  vvss_f vgate 0 footer
-Vi_foot  vvss vvss_f 0
-xdom     vddd 0 vvss dd dclk drst dq domain
-xtie     vddd vvss 0 sky130_fd_pr__res_high_po w=0.35 l=90            $ about 100 k, 9 mV at 90 nA
+xfooter vvss_f vgate 0 footer
+Vi_foot vvss vvss_f 0
+xtie    vtie vvss 0 sky130_fd_pr__res_high_po w=0.35 l=90               $ about 100 k, 9 mV at 90 nA
 
-* reference: the same footer and domain with the gate at 0 V
-* The gate goes to VDD after the measurement, so that the domain's own leakage can be read with
-* the footer on.
-xfref    vvssr_f gref 0 footer
-Vi_fref  vvssr vvssr_f 0
-xdref    vddr 0 vvssr dd dclk drst dqr domain
-xtier    vddr vvssr 0 sky130_fd_pr__res_high_po w=0.35 l=90
-Vgref gref_src 0 pwl(0 0 6m 0 6.001m {vdd})
-Rgref gref_src gref 1k
+* reference footer with its gate at 0 V
+xfref   vvssr_f gref 0 footer
+Vi_fref vvssr vvssr_f 0
+xtier   vtie vvssr 0 sky130_fd_pr__res_high_po w=0.35 l=90
+Vgref   gref_src 0 0
+Rgref   gref_src gref 1k
 
 * sleep held, test inputs low, tester clock idle
 Vsleep sleep_src 0 {vdd}
@@ -77,14 +73,6 @@ Vvref vref_src 0 0.35
 Rvref vref_src vref 10k
 Cvref vref 0 1p
 
-* domains held: clock low, reset released, data low
-Vdclk dclk_src 0 0
-Rdclk dclk_src dclk 1k
-Vdrst drst_src 0 {vdd}
-Rdrst drst_src drst 1k
-Vdd0  dd_src 0 0
-Rdd0  dd_src dd 1k
-
 * charge step into vneg after the last quiet period, to read the vneg capacitance
 Iprobe 0 vneg pulse(0 -1u 6.05m 10n 10n 1u 1)
 
@@ -103,7 +91,7 @@ Iprobe 0 vneg pulse(0 -1u 6.05m 10n 10n 1u 1)
 * the operating point fails at tt, 27 C.
 .option gmin=1e-14
 .save v(vdd) v(vneg) v(vgate) v(vvss) v(vvssr) v(phi2) v(gnd_en) v(neg_en)
-+ i(Vdd) i(Vi_clockgen) i(Vi_pump) i(Vi_rail) i(Vi_comparator) i(Vi_driver) i(Vi_foot) i(Vi_fref) i(Vref_dom)
++ i(Vdd) i(Vi_clockgen) i(Vi_pump) i(Vi_rail) i(Vi_comparator) i(Vi_driver) i(Vi_foot) i(Vi_fref)
 
 .control
 set num_threads=1
@@ -187,7 +175,8 @@ else
 * ------------------------------------------------------------------------------
 
 * The static current is the mean over a stretch of the clock's low half in which nothing switches;
-* the charge a period is what the block spends beyond it over whole quiet periods.
+* the charge a period is what the block spends beyond it over whole quiet periods. Each block's
+* source carries its supply current into the block, so its integral is positive.
   let t_sa = t_quiet + 0.6e-3
   let t_sb = t_quiet + 0.95e-3
   let q_fc = vector(5)
@@ -196,9 +185,9 @@ else
   foreach block clockgen pump rail comparator driver
     meas tran q_all integ i(Vi_$block) from=$&t_quiet to=$&t_end
     meas tran q_static integ i(Vi_$block) from=$&t_sa to=$&t_sb
-    let i_static = -q_static/(t_sb - t_sa)
+    let i_static = q_static/(t_sb - t_sa)
     let i_pa[k] = i_static*1e12
-    let q_fc[k] = (-q_all/periods - i_static*1e-3)*1e15
+    let q_fc[k] = (q_all/periods - i_static*1e-3)*1e15
     let k = k + 1
   end
 
@@ -231,9 +220,6 @@ else
   let i_foot = q_foot/window
   let i_ref  = q_fref/window
 
-* domain leakage with the reference footer on
-  meas tran i_dom find i(Vref_dom) at=6.09m
-
 * ------------------------------------------------------------------------------
 * Results
 * ------------------------------------------------------------------------------
@@ -247,7 +233,6 @@ else
   let i_footer_pa     = i_foot*1e12
   let overhead_na     = i_core*1e9
   let footer_leak_na  = i_ref*1e9
-  let domain_leak_na  = -i_dom*1e9
   let vneg_leak_pa    = c_vneg*droop*1e12
   let pump_charge_pc  = q_pump*1e12
   let pump_step_mv    = step*1e3
@@ -260,18 +245,27 @@ else
   echo "vneg_pf = $&vneg_pf"
   echo "vneg_leak_pa = $&vneg_leak_pa"
   echo "footer_leak_na = $&footer_leak_na"
-  echo "domain_leak_na = $&domain_leak_na"
   echo "quiet_na = $&quiet_na"
-  echo "q_clockgen_fc = $&q_fc[0]"
-  echo "i_clockgen_pa = $&i_pa[0]"
-  echo "q_pump_fc = $&q_fc[1]"
-  echo "i_pump_pa = $&i_pa[1]"
-  echo "q_rail_fc = $&q_fc[2]"
-  echo "i_rail_pa = $&i_pa[2]"
-  echo "q_comparator_fc = $&q_fc[3]"
-  echo "i_comparator_pa = $&i_pa[3]"
-  echo "q_driver_fc = $&q_fc[4]"
-  echo "i_driver_pa = $&i_pa[4]"
+  let q_clockgen_fc = q_fc[0]
+  echo "q_clockgen_fc = $&q_clockgen_fc"
+  let i_clockgen_pa = i_pa[0]
+  echo "i_clockgen_pa = $&i_clockgen_pa"
+  let q_pump_fc = q_fc[1]
+  echo "q_pump_fc = $&q_pump_fc"
+  let i_pump_pa = i_pa[1]
+  echo "i_pump_pa = $&i_pump_pa"
+  let q_rail_fc = q_fc[2]
+  echo "q_rail_fc = $&q_rail_fc"
+  let i_rail_pa = i_pa[2]
+  echo "i_rail_pa = $&i_rail_pa"
+  let q_comparator_fc = q_fc[3]
+  echo "q_comparator_fc = $&q_comparator_fc"
+  let i_comparator_pa = i_pa[3]
+  echo "i_comparator_pa = $&i_comparator_pa"
+  let q_driver_fc = q_fc[4]
+  echo "q_driver_fc = $&q_driver_fc"
+  let i_driver_pa = i_pa[4]
+  echo "i_driver_pa = $&i_driver_pa"
   echo "q_refresh_fc = $&q_refresh_fc"
   echo "i_refresh_pa = $&i_refresh_pa"
   echo "i_footer_pa = $&i_footer_pa"
