@@ -58,7 +58,7 @@ corners: build
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS      := ss_1v62_m40c ff_1v62_85c ff_1v80_27c_rc_high ss_1v80_27c_rc_low
-CROSS_BENCHES  := pump_block clockgen_block trip wake
+CROSS_BENCHES  := pump_block clockgen_block rail_block trip wake
 
 crossings: build layout
 	for bench in $(CROSS_BENCHES); do \

@@ -45,8 +45,8 @@ Rdd0  dd_src dd 1k
 + v(xdut.xdriver.neg)={vdd-0.37} v(xdut.xdriver.lna)={vdd-0.37} v(xdut.xdriver.lnb)=-0.37
 + v(xdut.xdriver.gsw)=-0.37 v(xdut.xdriver.gswn)={vdd-0.37}
 + v(xdut.xclockgen.q1)={vdd} v(xdut.xclockgen.q2)={vdd}
-+ v(xdut.xclockgen.xq1.a)={vdd} v(xdut.xclockgen.xq1.mb)=0 v(xdut.xclockgen.xq1.ma)={vdd} v(xdut.xclockgen.xq1.b)=0
-+ v(xdut.xclockgen.xq2.a)={vdd} v(xdut.xclockgen.xq2.mb)=0 v(xdut.xclockgen.xq2.ma)={vdd} v(xdut.xclockgen.xq2.b)=0
++ v(xdut.xclockgen.xq1_a)={vdd} v(xdut.xclockgen.xq1_mb)=0 v(xdut.xclockgen.xq1_ma)={vdd} v(xdut.xclockgen.xq1_b)=0
++ v(xdut.xclockgen.xq2_a)={vdd} v(xdut.xclockgen.xq2_mb)=0 v(xdut.xclockgen.xq2_ma)={vdd} v(xdut.xclockgen.xq2_b)=0
 + v(xdut.gnd_en)=0 v(xdut.neg_en)={vdd}
 
 
