@@ -67,6 +67,11 @@ The table below gives the main figure of each bench at each crossing.
      - 578 fC
      - 433 fC
      - 410 fC
+   * - Trip point (-390 to -310 mV)
+     - -345.5 mV
+     - -337.5 mV
+     - -339.5 mV
+     - -342.5 mV
    * - Wake to VDD - 50 mV (at most 50 ns)
      - 22.2 ns
      - 14.7 ns

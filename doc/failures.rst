@@ -188,9 +188,12 @@ With every tub as a pw2dn from ``vneg`` (anode) to vss and every ``vnh`` n-well 
 delivered 0.56 uA, because the tub diodes returned 0.58 uA into ``vneg``, and the n-well diodes
 drew 0.9 nA from ``vnh`` at 1.5 V. Alone, the same pw2dn gives no current at all in a DC sweep
 with its anode on a source and its cathode on ground, and a ps2dn of 120 um2 leaks 1.4 pA at
-1.35 V. Without the tub diodes ``vneg`` fell to -0.37 V in the same run. The junctions are the
-off-device drain junctions again, now in ``cells/wells.spice`` beside the blocks rather than in
-the leaf cells, so that each leaf cell matches its layout.
+1.35 V. In the macro a pw2dn behaved as a linear resistor of about 129 kOhm in both directions:
+its series resistance resolves to about 1e-11 Ohm under the kit's scale, and the node equation
+then loses its neighbours' conductances to rounding. Without the tub diodes ``vneg`` fell to
+-0.37 V in the same run. The junctions are the off-device drain junctions again, now in
+``cells/wells.spice`` beside the blocks rather than in the leaf cells, so that each leaf cell
+matches its layout.
 
 26 Retest clamp held off by a low vnh
 =====================================
@@ -220,4 +223,28 @@ Each driver shifter's shield node floated while its input pMOS was off, and the 
 that cancelled the input's channel charge coupled the opposite input's edge into it, which put
 2.3 V to 2.5 V across the input pMOS at every corner. The capacitors are gone, and a minimum nfet
 gated with the input pMOS holds each shield node at vss while that pMOS is off.
+
+29 Trip mismatch, attempt with a two-stage comparator
+=====================================================
+
+The trip point's spread over mismatch (sigma about 15 mV at tt_1v80_27c) comes mostly from the
+latch, because the input pair runs at a large overdrive and gives less than unity gain ahead of
+it. The input pair must stay low-threshold: at ss_1v62_m40c a 4/1 pfet at 1.0 V carries 99 nA as
+a regular-threshold device and 21.7 uA as low-threshold, and the kit's low-threshold pfet matches
+about half as well. A preamplifier on ``vnh`` (low-threshold pair of four 4/1 fingers a side)
+ahead of a StrongARM in the VDD domain, with a 1.94 pF flying capacitor, put the nominal trip
+points at -351.5, -353.5 and -350.5 mV (tt, ss, ff) and decided in 8.4 to 11.4 ns. It was not
+installed. Its regular-threshold buffer pMOS of L = 0.15 leaked about 11 nA at ff_1v98_85c,
+the four mismatch samples that finished at tt (-346.5 to -368.5 mV) spread no less than the first
+cut, and at ff the losing output fell only to 0.6 V within the 8.7 ns strobe. High-threshold
+buffer pMOS of 0.42/0.15 instead stalled the simulator at about 34 Newton iterations a time
+point. A tail that limits the preamplifier's current and switches off once the latch has decided
+is the next step. The first cut stays, and ``trip_point_mismatch`` stays open.
+
+30 Output latch loaded by the stored flag
+=========================================
+
+In the two-stage attempt, a NAND latch fed straight from the StrongARM outputs loaded each output
+by a different amount depending on the stored flag, which gave more than 1 mV of hysteresis and
+failed the trip search's own check. Inverter buffers ahead of a NOR latch removed it.
 
