@@ -51,7 +51,7 @@ xcr2_15 vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
 xcr2_16 vss vneg sky130_fd_pr__cap_mim_m3_2 w=27.8 l=29
 
 * self-test clamp of vneg to vss
-xclamp vss clampg vneg vneg sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long channel: under 2 pA off at 85 C, clears 50 pF in a few us
+xclamp vss clampg vneg vneg sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long channel: 2.6 pA off at ff, 85 C; clears 53 pF in 4 us
 xshift vdd vss vneg vnh clear clampg pump_shift
 
 .ends pump
@@ -63,17 +63,24 @@ xshift vdd vss vneg vnh clear clampg pump_shift
 .subckt pump_shift vdd vss vneg vnh in out
 
 * input inverter
-xpi inb in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xni inb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpi inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ strong pull-up holds inb at VDD against the clear edge
+xni inb in vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* pMOS inputs from vnh behind shields with their gates on vss
-xpa na  in  vnh vnh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ wide: it must flip the nMOS pair with vnh near 1 V
-xpb nb  inb vnh vnh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsa outb vss na vnh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ shield: its source stays above |Vtp|
-xsb out  vss nb vnh sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pMOS inputs from vnh behind shields
+* xsa has its gate on vss and drains outb into the keeper at the set edge, so the nMOS pair is
+* already weak when out starts to rise. xsb has its gate on na: fully on while clear is high,
+* even with vnh near 1 V, and hard off in standby, where it would otherwise leak vss into vneg.
+xpa na   in  vnh vnh sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ small: a slow na keeps the xsb gate from kicking out past vnh
+xpb nb   inb vnh vnh sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sets clampg with vnh 1.07 V above vss at ss, -40 C
+xsa outb vss na  vnh sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsb out  na  nb  vnh sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* shield node keepers, on while their input device is off
+xka na   in  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.4   ps=1.4    $ long: it stands off vnh in standby
+xkb nb   inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.4   ps=1.4
 
 * cross-coupled nMOS to vneg
-xna outb out  vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ long and weak: the pMOS side must win with vnh near 1 V
-xnb out  outb vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xna outb out  vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.12  as=0.12  pd=1.4   ps=1.4    $ long and weak: the pMOS side must win with vnh near 1 V
+xnb out  outb vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.12  as=0.12  pd=1.4   ps=1.4
 
 .ends pump_shift

@@ -14,7 +14,7 @@
 
 .subckt pump_wells vss vneg vnh
 xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=96.3 as=0 pd=39.3 ps=0   $ drawn tub: transfer devices, clamp, shifter
-xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=42.1 as=0 pd=26.4 ps=0   $ drawn shifter n-well
+xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=47.6 as=0 pd=27.8 ps=0   $ drawn shifter n-well
 .ends pump_wells
 
 .subckt rail_wells vss vneg vnh

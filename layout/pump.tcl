@@ -251,33 +251,39 @@ set ox 0
 set oy 0
 
 # pMOS inputs and shields in an n-well on vnh
-rect nwell 141.8 57.2 149.6 62.6
+rect nwell 141.8 57.2 149.6 63.3
 rect nsd    142.2 57.6  149.2 58.1
 rect nsc    142.4 57.765 149.0 57.935
 rect locali 142.3 57.7  149.1 58.0
 rect mcon   142.4 57.765 149.0 57.935
 rect metal1 142.2 57.7  149.2 58.0
-device xpa sky130_fd_pr__pfet_01v8 143.0 60.5 0 w 2 l 0.5 botc 0 guard 0
-device xsa sky130_fd_pr__pfet_01v8 144.8 60.5 0 w 2 l 0.5 botc 0 guard 0
-device xsb sky130_fd_pr__pfet_01v8 146.6 60.5 0 w 2 l 0.5 botc 0 guard 0
-device xpb sky130_fd_pr__pfet_01v8 148.4 60.5 0 w 2 l 0.5 botc 0 guard 0
+device xpa sky130_fd_pr__pfet_01v8 143.0 61.0  0 w 1 l 0.5  botc 0 guard 0
+device xsa sky130_fd_pr__pfet_01v8 144.8 60.68 0 w 4 l 0.15 botc 0 guard 0
+device xsb sky130_fd_pr__pfet_01v8 146.6 60.68 0 w 4 l 0.15 botc 0 guard 0
+device xpb sky130_fd_pr__pfet_01v8 148.4 60.68 0 w 4 l 0.15 botc 0 guard 0
 
-# vnh sources, na and nb, shield gates
-rect metal1 142.49 57.9 142.72 59.4
-rect metal1 148.68 57.9 148.91 59.4
-rect metal1 143.28 60.1 144.52 60.5
-rect metal1 146.88 60.1 148.12 60.5
-rect metal1 144.57 61.525 146.83 61.755
-via1 145.7 61.64
-via2 145.7 61.64
-rect metal3 145.5 55.0 145.9 61.84
+# vnh sources, na and nb
+rect metal1 142.49 57.9 142.72 60.5
+rect metal1 148.52 57.9 148.72 58.7
+rect metal1 143.28 60.1 144.6  60.5
+rect metal1 146.75 60.1 148.25 60.5
+
+# xsa gate to the vss trunk
+via1 144.8 62.82
+via2 144.8 62.82
+rect metal3 144.6 55.0 145.0 63.02
+
+# xsb gate on na, over the top of xsa
+rect metal1 143.75  60.1   143.95  63.4
+rect metal1 143.75  63.2   146.745 63.4
+rect metal1 146.455 62.735 146.745 63.4
 
 # outb to xsa, out to xsb
-via1 145.195 60.0
-rect metal2 145.035 58.84 145.355 60.16
-rect metal2 145.035 58.84 155.82 59.16
-via1 146.205 59.7
-rect metal2 146.045 59.54 146.83 59.86
+via1 145.02 60.0
+rect metal2 144.86 58.84 145.18 60.16
+rect metal2 144.86 58.84 155.82 59.16
+via1 146.38 59.7
+rect metal2 146.22 59.54 146.83 59.86
 
 # input inverter: pMOS in its own n-well on vdd, nMOS on the substrate
 rect nwell 151.2 59.9 154.7 62.1
@@ -291,30 +297,59 @@ rect psc    151.765 57.0 151.935 58.0
 rect locali 151.7 56.9  152.0 58.1
 rect mcon   151.765 57.0 151.935 58.0
 rect metal1 151.7 56.9  152.0 58.1
-device xpi sky130_fd_pr__pfet_01v8 153.3 61.0 0 w 0.42 l 1 guard 0
-device xni sky130_fd_pr__nfet_01v8 153.3 57.5 0 w 0.42 l 1 guard 0
-rect metal1 151.9 60.79 152.77 61.21
-rect metal1 151.9 57.29 152.77 57.71
-rect metal1 153.83 57.29 154.7 57.71
-rect metal1 153.83 60.79 154.7 61.21
-rect metal1 154.4 57.29 154.7 61.21
-rect metal1 153.1 57.915 153.5 60.585
+device xpi sky130_fd_pr__pfet_01v8 153.3 61.0 0 w 1 l 0.15 topc 0 guard 0
+device xni sky130_fd_pr__nfet_01v8 153.3 57.5 0 w 1 l 0.35 botc 0 guard 0
+rect metal1 151.9  60.79 153.19 61.21
+rect metal1 151.9  57.29 153.13 57.71
+rect metal1 153.5  57.29 154.7  57.71
+rect metal1 153.4  60.79 154.7  61.21
+rect metal1 154.4  57.29 154.7  61.21
+rect metal1 153.1  58.16 153.5  60.3
 
 # inb to xpb, clear to both inputs, vss to the p-tap
 via1 154.55 59.5
-via1 148.4 61.64
-rect metal2 154.39 59.34 154.71 62.46
-rect metal2 148.24 61.48 154.71 62.46
+via1 148.4 62.82
+rect metal2 154.39 59.34 154.71 62.98
+rect metal2 148.24 62.14 154.71 62.98
 via1 153.3 60.0
 via2 153.3 60.0
 via1 143.0 61.64
 via2 143.0 61.64
-rect metal3 142.8 61.44 143.2 63.5
-rect metal3 153.1 59.8 153.5 63.5
-rect metal3 142.8 63.1 153.5 63.5
+rect metal3 142.8 56.685 143.2 63.8
+rect metal3 153.1 59.8 153.5 63.8
+rect metal3 142.8 63.4 153.5 63.8
 via1 151.85 56.9
 rect metal2 151.69 55.1 152.01 57.06
 via2 151.85 55.3
+
+# shield node keepers on the substrate
+device xka sky130_fd_pr__nfet_01v8 140.4 56.4 0 w 0.42 l 1 guard 0
+device xkb sky130_fd_pr__nfet_01v8 150.4 56.4 0 w 0.42 l 1 guard 0
+
+# xka: vss, na, clear
+rect metal1 139.14 56.19 139.87 56.61
+via1 139.3 56.4
+via2 139.3 56.4
+rect metal3 139.1 55.0 139.5 56.6
+via1 141.045 56.4
+rect metal2 140.885 56.24 141.205 60.46
+rect metal2 140.885 60.14 144.41 60.46
+via1 144.25 60.3
+via1 140.4 56.885
+via2 140.4 56.885
+rect metal3 140.2 56.685 143.2 57.085
+
+# xkb: vss, nb, inb
+rect metal1 151.03 56.3 152.01 56.61
+rect metal1 151.69 56.3 152.01 57.06
+via1 149.755 56.4
+via2 149.755 56.4
+rect metal3 149.555 56.2 149.955 60.5
+rect metal3 147.3 60.1 149.955 60.5
+via2 147.5 60.3
+via1 147.5 60.3
+rect metal1 149.92 55.8 154.7 56.03
+rect metal1 154.4 55.8 154.7 57.29
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -333,7 +368,7 @@ port phi1  metal4 163.43 116.0 163.91 117.0
 port phi2  metal4 163.43 92.0 163.91 93.0
 port vnh   metal1 143.5 57.7 144.5 58.0
 port vdd   metal1 151.7 61.0 152.0 61.5
-port clear metal3 147.0 63.1 148.0 63.5
+port clear metal3 147.0 63.4 148.0 63.8
 
 select top cell
 gds write build/layout/pump.gds
