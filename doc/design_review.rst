@@ -145,7 +145,8 @@ A case marked open has no passing run yet, and its row stands in ``signoff/pendi
      - serious
      - The charge-cancelling capacitors are gone, and a keeper holds each shield node at vss
        while its input is off.
-     - cycle, ``driver_stress``
+     - cycle, ``driver_stress``: the shifters stay under 1.98 V at every corner; at ff_1v98_85c two
+       other nodes (``p2lo``, ``sleepd``) overshoot VDD by 40 to 50 mV, open
    * - R17
      - Nodes beyond the rails in the clockgen's stacks and delay lines and in the comparator.
      - serious
@@ -160,18 +161,22 @@ A case marked open has no passing run yet, and its row stands in ``signoff/pendi
        held on ``vneg`` while its bottom rose and its charge went into ``vneg``. Both plates are
        now driven from the predriver chain, the flying capacitors are 3.9 pF stacked MIMs and
        the hold capacitance sits mostly on VDD.
-     - rail block bench and cycle, ``rail_headroom``
+     - rail block bench and cycle, ``rail_headroom``: -62.7 mV (tt) and -42.4 mV (ss); open at
+       ff_1v98_85c (-123.9 mV), where the driver's RVT shifter inputs leak from ``vnh``
    * - R19
      - The retest from a regulated ``vneg`` never flagged.
      - serious
      - The clamp's shifter could not flip from a ``vnh`` only 1 V above ground, so the clamp
-       never cleared ``vneg``. With the rail repaired both clears reach 0 V.
+       never cleared ``vneg``. Its input pMOS and shields are now short devices with keepers on
+       the shield nodes, and it flips from a ``vnh`` 100 mV short at every corner. Both clears
+       reach 0 V; false comparator flags in test mode still fail the self-test.
      - selftest, ``vneg_clear_first_mv`` and ``vneg_clear_retest_mv``
    * - R20
      - Trip offset and mismatch: sigma about 15 mV at tt, systematic error 11.5 mV.
      - serious
-     - Larger input pair and latch, flying capacitor about 2 pF.
-     - trip, ``trip_point_mismatch``
+     - A two-stage comparator was tried and not installed (design failure 29); the first cut
+       stays.
+     - trip, ``trip_point_mismatch``; open
    * - R21
      - Well junctions were stood in by off-device drain junctions in the leaf cells.
      - serious

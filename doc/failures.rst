@@ -248,3 +248,76 @@ In the two-stage attempt, a NAND latch fed straight from the StrongARM outputs l
 by a different amount depending on the stored flag, which gave more than 1 mV of hysteresis and
 failed the trip search's own check. Inverter buffers ahead of a NOR latch removed it.
 
+
+31 Rail plate clocked from the other plate's node
+=================================================
+
+The rail's second plate clock came from the inverter that drove the first plate, so on each
+rising ``cmp`` edge the first plate's bottom climbed slowly on a 0.42/1 HVT pfet while the second
+top still sat at ``vnh``. The opposite nfet then held the first top on ``vneg``, and the plate's
+charge went from VDD into ``vneg``: 9.4 uA for about 75 ns at tt_1v80_27c, about 0.7 pC a period,
+with ``vnh`` 0.24 to 0.39 V short. Both plate drivers now take their inputs from the predriver
+chain, one small gate apart.
+
+32 Rail plates switched too fast
+================================
+
+Strong plate drivers moved the flying capacitors, which carry no charge while they move, in under
+a nanosecond. The tops then put VDD plus twice the shortfall across the cross-coupled pair and
+kicked the switch-phase NOR outputs 0.1 to 0.2 V past their rails. The drivers are weak, and the
+cross-coupled nfets are 0.84/0.5, so a falling top is caught within its edge.
+
+33 Floating and kicked nodes in the rail's phase logic
+======================================================
+
+The middle node of a rail NOR floated and was kicked 0.42 V above ``vnh`` (2.2 V across a device at
+tt_1v80_27c); an nfet now ties it to the output and the plate signal drives the pfet next to the
+output. Long switching nfets in the ``sn`` buffer kicked ``sn`` 0.33 V below ``vneg`` through their
+own gate capacitance; a short switching nfet behind a long starving nfet with a static gate fixed
+it. A pfet_01v8_hvt of 0.42/0.5 in the phase logic drew 1.5 nA at ss (the bin of entry 8), and
+L = 0.35 replaced it.
+
+34 Delays lengthened by their wiring
+====================================
+
+Each clockgen delay node takes its first step by charge sharing with the stack nodes, so the
+7 fF of drawn wiring on it, and its coupling to the nodes that swing against it, made each delay
+1.4 to 1.7 times longer than the schematic's (strobe 29 ns against 21 ns at tt_1v80_27c) and
+raised the charge a period by about half. Keeping the node's crossing 1.6 um away from theirs, and
+stacks placed upright under their users, recovered part of it.
+
+35 Clockgen bench timing quantised
+==================================
+
+The clockgen bench read each edge time with a separate ``meas`` near 3 ms, kept to seven digits,
+so every interval came out as a whole nanosecond. The intervals are now measured directly with
+TRIG and TARG.
+
+36 Clockgen bench start state left to the operating point
+=========================================================
+
+With sleep high from t = 0, the operating point settled at tt and ss with the first sleep flop
+clear and the second set. The flops' clock is gated by the second flop, so they stayed there while
+sleep stayed high. In the macro this skips the ground step only at power-up, when the gate is
+already at 0 V, and a wake clears both flops. The bench raises sleep at 0.1 ms.
+
+37 Clamp shifter shields at low vnh
+===================================
+
+At ss_1v62_m40c the clamp shifter's input and shield pMOS of L = 0.5, with gates on vss, had only
+about 1.07 V of drive from ``vnh`` while the cross-coupled nMOS saw VDD - 0.1 V, and the clamp never
+came on. Short pMOS (L = 0.15) and keepers that hold each shield node at vss while its input is
+off fixed it; the out-side shield takes its gate from the input node, because with its source
+held at vss and its gate on vss it leaked 50 to 77 pA from vss into ``vneg`` at ff, 85 C. A first
+version with each shield gated from the opposite output flipped fast but, once ``vneg`` was at
+0 V, left ``clampg`` 0.9 V above ``vneg``.
+
+38 Layout scripts
+=================
+
+In the driver's script a width of 1 halved by Tcl integer division gave 0 and put devices off
+their rows (about 200 DRC errors), and a loop variable named ``pitch`` overwrote the global track
+pitch; every halving now divides by 2.0 and the loop variable is renamed. MP2 and MP3 sat more
+than 15 um from the only n-tap (rule LU.3) until an n-tap strip was drawn above the stack. The
+kit's MIM generator stops at 30 um a side, so the pump's reservoir is 16 units a layer, the upper
+ones 1.2 um narrower to clear the lower ones' contacts.
