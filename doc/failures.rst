@@ -321,3 +321,14 @@ pitch; every halving now divides by 2.0 and the loop variable is renamed. MP2 an
 than 15 um from the only n-tap (rule LU.3) until an n-tap strip was drawn above the stack. The
 kit's MIM generator stops at 30 um a side, so the pump's reservoir is 16 units a layer, the upper
 ones 1.2 um narrower to clear the lower ones' contacts.
+
+39 Comparator decision lost within a long strobe
+================================================
+
+In test mode at tt_1v80_27c, during the clear with ``vneg`` at 0 V and the top plate 340 mV above
+the dummy, the StrongARM resolved correctly at the rise of the 33 ns strobe of the drawn
+clockgen, but within 20 ns both outputs sagged to about 0.73 V, and the strobe's fall tipped them
+the wrong way. The output latch follows every decision within a strobe, so it stored the second
+one and the flag rose. The cause of the sag was not found. The first cut, with a 62 ns strobe, did
+not show it in the same bench. Not fixed: the self-test rows stay open.
+
