@@ -57,14 +57,11 @@ tran 1u 18.3m 0 5u
 * ------------------------------------------------------------------------------
 
 * Each entry counts clock periods from the sleep edge until the gate is within 20 mV of vneg.
-let vdd_nom = v(vdd)[0]
 let entry_periods = 0
 foreach edge 0.3m 4.30003m 8.65m
   let t_edge = $edge
   let t_stop = t_edge + 3.9e-3
-  let tail = (time ge t_edge) & (time le t_stop)
   let gap = v(vgate) - v(vneg)
-  meas tran t_on when v(vgate)=0 fall=1 from=$&t_edge
   let reached = t_stop
   let k = 0
   while k lt length(time)

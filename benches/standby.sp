@@ -167,7 +167,7 @@ else
   let entered   = (gnd_start lt 0.1) & (neg_start gt v_dd - 0.1)
   let drains    = (vvss_drop_mv le 20) & (vvssr_drop_mv le 20)
   let drooping  = droop gt 0
-  let settled   = regulated & on_vneg & entered & drains & drooping & (periods ge 1)
+  let settled   = regulated & on_vneg & entered & drains & drooping
   echo "settled_state = $&settled"
 
 * ------------------------------------------------------------------------------

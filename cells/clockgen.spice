@@ -73,7 +73,7 @@ xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
 xna y a m   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.06 pd=1.4 ps=0.7
 xnb m b vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.06 as=0.12 pd=0.7 ps=1.4
-xkm vdd m vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4   $ stack node load, see below
+xkm vdd m vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends cg_nand2
 
 .subckt cg_nand3 a b c y vdd vss
@@ -92,7 +92,7 @@ xpa m a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.06 as=0.12 pd=0.7 
 xpb y b m   vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.06 pd=1.4 ps=0.7
 xna y a vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xnb y b vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xkm vss m vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4   $ stack node load, see below
+xkm vss m vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends cg_nor2
 
 * Rising-edge delay. The rise of m is starved through a stack of long HVT pfets whose gates sit
