@@ -10,82 +10,7 @@ load driver -silent
 # Drawing helpers, all in um
 # ------------------------------------------------------------------------------
 
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-    paint $layer
-}
-
-proc device {name generator x y orient args} {
-    set cell [magic::gencell_makecell sky130::$generator {*}$args]
-    box 0 0 0 0
-    getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
-    identify $name
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} { via$level $x $y }
-}
-
-# vertical and horizontal wires of a given width, centred on a line
-proc vwire {layer x y0 y1 {width 0.23}} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {min($y0, $y1)}] [expr {$x + $width / 2.0}] [expr {max($y0, $y1)}]
-}
-proc hwire {layer y x0 x1 {width 0.23}} {
-    rect $layer [expr {min($x0, $x1)}] [expr {$y - $width / 2.0}] [expr {max($x0, $x1)}] [expr {$y + $width / 2.0}]
-}
-
-# tap strips: diffusion, contact, local interconnect and metal1 along a line
-proc htap {type y x0 x1} {
-    rect ${type}d  $x0 [expr {$y - 0.21}] $x1 [expr {$y + 0.21}]
-    rect ${type}c  [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-    rect locali [expr {$x0 + 0.1}] [expr {$y - 0.13}] [expr {$x1 - 0.1}] [expr {$y + 0.13}]
-    rect mcon   [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-}
-proc vtap {type x y0 y1} {
-    rect ${type}d  [expr {$x - 0.21}] $y0 [expr {$x + 0.21}] $y1
-    rect ${type}c  [expr {$x - 0.085}] [expr {$y0 + 0.2}] [expr {$x + 0.085}] [expr {$y1 - 0.2}]
-    rect locali [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
-    rect mcon   [expr {$x - 0.085}] [expr {$y0 + 0.2}] [expr {$x + 0.085}] [expr {$y1 - 0.2}]
-}
-
-# Single-finger devices from the generator, placed by their diffusion edge. An nfet has its
-# gate contact on top and its diffusion bottom at y; a pfet has its gate contact below and its
-# diffusion top at y; a flipped nfet (orient 180) has its gate below and its diffusion top at y.
-set kind(n)  sky130_fd_pr__nfet_01v8
-set kind(p)  sky130_fd_pr__pfet_01v8
-set kind(ph) sky130_fd_pr__pfet_01v8_hvt
-
-proc mos {name type x y w l orient} {
-    global kind
-    if {$type eq "n" && $orient == 0} {
-        device $name $kind($type) $x [expr {$y + $w / 2.0 + 0.155}] 0 w $w l $l guard 0 topc 1 botc 0
-    } elseif {$type eq "n"} {
-        device $name $kind($type) $x [expr {$y - $w / 2.0 - 0.155}] 180 w $w l $l guard 0 topc 1 botc 0
-    } else {
-        device $name $kind($type) $x [expr {$y - $w / 2.0 - 0.18}] 0 w $w l $l guard 0 topc 0 botc 1
-    }
-}
-# x offset of the source and drain strips from the gate centre
-proc strip {l} { return [expr {$l / 2.0 + 0.145}] }
+source [file join [file dirname [info script]] procs.tcl]
 
 
 # ------------------------------------------------------------------------------
@@ -675,10 +600,6 @@ foreach key [array names m3] {
     vwire metal3 $m3($key) [expr {$m3_low($key) - 0.2}] [expr {$m3_high($key) + 0.2}] 0.3
 }
 
-proc port {name layer x0 y0 x1 y1} {
-    box [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-    label $name c $layer
-}
 port sleep  metal3 [expr {$m3(logic,sleep) - 0.15}]  [expr {$top_edge - 0.6}] [expr {$m3(logic,sleep) + 0.15}]  $top_edge
 port neg_en metal3 [expr {$m3(logic,neg_en) - 0.15}] [expr {$top_edge - 0.6}] [expr {$m3(logic,neg_en) + 0.15}] $top_edge
 port gnd_en metal3 [expr {$m3(logic,gnd_en) - 0.15}] [expr {$top_edge - 0.6}] [expr {$m3(logic,gnd_en) + 0.15}] $top_edge

@@ -10,40 +10,7 @@ load pump -silent
 # Drawing helpers, all in um
 # ------------------------------------------------------------------------------
 
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-# a device from the kit's generator, its own origin at (x, y)
-proc device {name generator x y orient args} {
-    set cell [magic::gencell_makecell sky130::$generator {*}$args]
-    box 0 0 0 0
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
-    identify $name
-}
-
-# square vias, centred
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-proc via4 {x y} {
-    rect metal4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    rect via4   [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-}
+source [file join [file dirname [info script]] procs.tcl]
 
 # the same, relative to the origin of the current group
 set ox 0
@@ -61,9 +28,6 @@ proc lvia {level x y} {
     via$level [expr {$ox + $x}] [expr {$oy + $y}]
 }
 
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} { via$level $x $y }
-}
 
 # ------------------------------------------------------------------------------
 # Reservoir
@@ -355,20 +319,20 @@ rect metal1 154.4 55.8 154.7 57.29
 # Ports
 # ------------------------------------------------------------------------------
 
-proc port {name layer x0 y0 x1 y1} {
+# a pin drawn on its layer and labelled
+proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
+    port $name $layer $x0 $y0 $x1 $y1
 }
-port vss   metal5 20.0 [expr {$res_top + 16.6}] 24.0 [expr {$res_top + 18.2}]
-port vneg  metal4 20.0 [expr {$res_y0 - 16.2}] 24.0 [expr {$res_y0 - 15.1}]
-port n1    metal3 138.4 100.0 138.9 101.0
-port n2    metal4 150.08 81.0 150.52 81.5
-port phi1  metal4 163.43 116.0 163.91 117.0
-port phi2  metal4 163.43 92.0 163.91 93.0
-port vnh   metal1 143.5 57.7 144.5 58.0
-port vdd   metal1 151.7 61.0 152.0 61.5
-port clear metal3 147.0 63.4 148.0 63.8
+pin vss   metal5 20.0 [expr {$res_top + 16.6}] 24.0 [expr {$res_top + 18.2}]
+pin vneg  metal4 20.0 [expr {$res_y0 - 16.2}] 24.0 [expr {$res_y0 - 15.1}]
+pin n1    metal3 138.4 100.0 138.9 101.0
+pin n2    metal4 150.08 81.0 150.52 81.5
+pin phi1  metal4 163.43 116.0 163.91 117.0
+pin phi2  metal4 163.43 92.0 163.91 93.0
+pin vnh   metal1 143.5 57.7 144.5 58.0
+pin vdd   metal1 151.7 61.0 152.0 61.5
+pin clear metal3 147.0 63.4 148.0 63.8
 
 select top cell
 gds write build/layout/pump.gds
