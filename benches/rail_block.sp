@@ -86,8 +86,8 @@ xdrv  vdd 0 vneg vnh_drv sleep gnd_en neg_en vgate driver
 set num_threads=1
 save v(vdd) v(vneg) v(vnh) v(cmp) v(sn) v(snb) i(vi) i(vis) i(vid)
 + v(xrail.ta) v(xrail.tb) v(xrail.pa) v(xrail.pb) v(xrail.cka) v(xrail.ckb)
-+ v(xrail.snr) v(xrail.snbr) v(xrail.xg1.m) v(xrail.xg2.m) v(xrail.xo1.m) v(xrail.xo2.m)
-+ v(xrail.xo1.s) v(xrail.xo2.s) v(xrail.xda.s) v(xrail.xdb.s)
++ v(xrail.snr) v(xrail.snbr) v(xrail.g1m) v(xrail.g2m) v(xrail.o1m) v(xrail.o2m)
++ v(xrail.o1s) v(xrail.o2s) v(xrail.das) v(xrail.dbs)
 * times, with ttest as in the sources
 let tsettle = 17m
 let ttest = 19m
@@ -182,14 +182,14 @@ let ta = v(xrail.ta)
 let tb = v(xrail.tb)
 let snr = v(xrail.snr)
 let snbr = v(xrail.snbr)
-let g1m = v(xrail.xg1.m)
-let g2m = v(xrail.xg2.m)
-let o1m = v(xrail.xo1.m)
-let o2m = v(xrail.xo2.m)
-let o1s = v(xrail.xo1.s)
-let o2s = v(xrail.xo2.s)
-let das = v(xrail.xda.s)
-let dbs = v(xrail.xdb.s)
+let g1m = v(xrail.g1m)
+let g2m = v(xrail.g2m)
+let o1m = v(xrail.o1m)
+let o2m = v(xrail.o2m)
+let o1s = v(xrail.o1s)
+let o2s = v(xrail.o2s)
+let das = v(xrail.das)
+let dbs = v(xrail.dbs)
 set na = ( cmp cmp cka cka ckb ckb pa pa pb pb cmp cka cka ckb )
 set nb = ( gnd vdd gnd vdd gnd vdd gnd vdd gnd vdd cka ckb pa pb )
 set na = ( $na ta ta tb ta tb vnh snr snr snbr snbr sn sn snb snb )

@@ -14,8 +14,8 @@
 * bottom rose, and the plate charge went into vneg.
 xi1 cmp  cka  vss vdd rl_pre
 xi2 cka  ckb  vss vdd rl_pre
-xda cka  pa   vss vdd rl_drive
-xdb ckb  pb   vss vdd rl_drive
+xda cka  pa   das vss vdd rl_drive
+xdb ckb  pb   dbs vss vdd rl_drive
 
 * flying capacitors, a second MIM stacked on each with the plates swapped
 * The plates of the lower MIM face the substrate, so the clock drives them and the tops stay light.
@@ -49,16 +49,10 @@ xcv2 vdd vnh  sky130_fd_pr__cap_mim_m3_2 w=30.3 l=31.5
 * phase from the buffered output, so a phase rises only once the other has fallen at the switch
 * gates themselves. The top plate drives the pMOS next to the output and never the middle-node
 * nfet, whose gate would then see the plate's overshoot against the low output.
-xg1 snb tb snr  vneg vnh rl_nor2
-xg2 sn  ta snbr vneg vnh rl_nor2
-xo1 snr  sn   vneg vnh rl_buf
-xo2 snbr snb  vneg vnh rl_buf
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-.include cells/rail_wires.spice
+xg1 snb tb snr  g1m vneg vnh rl_nor2
+xg2 sn  ta snbr g2m vneg vnh rl_nor2
+xo1 snr  sn   o1m o1s vneg vnh rl_buf
+xo2 snbr snb  o2m o2s vneg vnh rl_buf
 
 .ends rail
 
@@ -66,13 +60,16 @@ xo2 snbr snb  vneg vnh rl_buf
 * Rail gates, supplies as ports so that one cell serves both domains
 * ------------------------------------------------------------------------------
 
+* The inner nodes are ports too, so that they carry the same name in this netlist and in the
+* extracted one, where the gates are flattened into the rail.
+
 * No pfet_01v8_hvt of 0.42/0.5 here: at ss that bin leaks 18 nA at -40 C and 0.4 uA at 85 C.
 
 * switch gate buffer
 * The falling edge of the output is starved by a long nfet whose gate sits on hi. A fast fall kicked
 * the NOR outputs fed back from it 0.2 V below vneg, and a long switching device kicked the output
 * itself just as far through its own gate capacitance.
-.subckt rl_buf a y lo hi
+.subckt rl_buf a y m s lo hi
 xp1 m a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xn1 m a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
 xp2 y m hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -81,7 +78,7 @@ xn3 s hi lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.06 as=0.12 pd=0.7 
 .ends rl_buf
 
 * The pMOS stack's middle node follows the output while a is high, so it never floats.
-.subckt rl_nor2 a b y lo hi
+.subckt rl_nor2 a b y m lo hi
 xpa m a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.06 as=0.12 pd=0.7 ps=1.4
 xpb y b m  hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.06 pd=1.4 ps=0.7
 xnm m a y  lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.06 as=0.06 pd=0.7 ps=0.7
@@ -100,7 +97,7 @@ xn y a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps
 * plates of it in a fraction of a ns: the tops then overshoot vnh and vneg before the cross-coupled
 * switches follow, and their edges kick every vneg-domain gate that they drive. The long pull-down
 * device next to the plate has its gate on hi, so no gate capacitance couples the plate back into a.
-.subckt rl_drive a y lo hi
+.subckt rl_drive a y s lo hi
 xp y a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xs y hi s  lo sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.06 pd=1.4 ps=0.7
 xn s a  lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.7 ps=1.4
