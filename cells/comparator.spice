@@ -40,8 +40,13 @@ xsin    strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ long, off all period
 
 * tail switch
-xtail   tail   strobe_b vnh vnh sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                                             $ long for less kickback, lvt and wide for vnh near 0.9 V
+* The tail limits the pair's current. A wide tail lifted both input gates by about 35 mV through the
+* pair's channel charge within a ns, and the decision was made while the two sampled plates were
+* still settling back from that kick at different rates: at tt the trip sat 8 mV high and the
+* decisions scattered over 20 mV around it. A slow tail keeps the kick within the bottom-plate
+* switches' settling and runs the pair at a lower overdrive, with more gain ahead of the latch.
+xtail   tail   strobe_b vnh vnh sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ current-limited, see below
 
 * input pair
 xin1    pfly   top    tail vnh sky130_fd_pr__pfet_01v8_lvt w=4 l=1
