@@ -80,7 +80,7 @@ MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := pump driver clockgen rail
 
-.PHONY: layout drc lvs pex
+.PHONY: layout drc lvs pex core-plot
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -94,6 +94,12 @@ build/layout/clockgen.gds: layout/clockgen_tables.tcl
 
 drc lvs pex: layout
 	for block in $(LAYOUTS); do signoff run signoff/$$block.toml --only $@ || exit 1; done
+
+# drawn blocks side by side, committed for the README
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+core-plot: layout
+	$(KLAYOUT_PYTHON) scripts/core_plot.py doc/core.png $(LAYOUTS:%=build/layout/%.gds)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
