@@ -329,6 +329,41 @@ In test mode at tt_1v80_27c, during the clear with ``vneg`` at 0 V and the top p
 the dummy, the StrongARM resolved correctly at the rise of the 33 ns strobe of the drawn
 clockgen, but within 20 ns both outputs sagged to about 0.73 V, and the strobe's fall tipped them
 the wrong way. The output latch follows every decision within a strobe, so it stored the second
-one and the flag rose. The cause of the sag was not found. The first cut, with a 62 ns strobe, did
-not show it in the same bench. Not fixed: the self-test rows stay open.
+one and the flag rose. The same run with a 2 ns step limit in place of the bench's 20 ns did not
+show the sag and passed both tests (28 cycles each), so the sag was the simulator's. What made the
+decision that fragile is entry 40.
 
+40 Comparator decisions made on the kickback
+============================================
+
+A ramp of ``vneg`` through the trip point, one decision every 4 us, gave flags that scattered over
+about 20 mV below the trip point at every corner. The wide tail (2/0.5 um) turned the input pair
+on within a ns, its channel charge lifted both sampled plates by 30 to 50 mV, and the decision fell
+while the plates settled back through their bottom-plate switches. Those switches differ (the
+flying side's on ``vneg``, the dummy's on vss, with 0.35 V less gate drive), so the two plates
+settled at different rates and the outcome rested on a few mV of that difference. The bench also
+needs ``chgtol`` near 0.1 fC, as the trip bench has: at the default of 10 fC the scatter comes
+back even with a clean circuit. A 0.42/2 um tail limits the pair's current, so the kick comes
+slowly enough for the switches to hold the bottom plates. The ramp then flips once, at -351.9 mV
+(tt_1v80_27c, 29 ns strobe), -352.9 mV (ss_1v62_m40c) and -350.9 mV (ff_1v98_85c, 13 ns strobe),
+against -339 mV with the wide tail, and the self-test bench passes at tt_1v80_27c with its own
+20 ns step.
+
+41 Rail headroom lost to drawn parasitics
+=========================================
+
+The first drawn rail was 107 mV short at tt_1v80_27c against 66 mV on the schematic. At 1 kHz with
+3.9 pF flying capacitors each fF on a top plate or a ``vneg``-domain gate node costs about
+0.45 mV, and extraction put about 25 fF on each top plate and 37 fF on the gate nodes, against
+the 2 fF of the estimate. Crossings moved next to their own contacts, one track a channel, and
+the top plates routed straight into their capacitors gave back about 12 mV (-94.8 mV). Most of
+what is left is in the MIM generator's own geometry.
+
+42 Stacked capacitor spacing and nested probes
+==============================================
+
+Stacked 31.5 um MIM pairs need more room than the single ones: a via stack 17.4 um above a pair's
+centre broke cap2m.11 (other-net metal4 within 1.34 um of the upper capacitor), and any metal4 tab
+on an upper unit's bottom plate counts as that plate for cap2m.2b. The rail bench probed nodes
+inside the gate subcircuits (``xrail.xg1.m``), which the flat extraction renames, so the gates'
+inner nodes are now ports of the subcircuits and carry the same name in both netlists.
