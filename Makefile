@@ -21,7 +21,7 @@ build: benches/domain.spice build/stress_save.inc build/stress_driver.inc build/
 
 # The stress lines follow the netlists, so they are typed out anew on every build. A drawn
 # block is simulated from its extraction, so its nets are named and checked as extracted there.
-DRAWN := pump driver clockgen rail
+DRAWN := pump driver clockgen rail comparator
 
 build/stress_driver.inc: FORCE
 	mkdir -p build
@@ -78,7 +78,7 @@ selftest: build
 
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := pump driver clockgen rail
+LAYOUTS := pump driver clockgen rail comparator
 
 .PHONY: layout drc lvs pex core-plot
 

@@ -92,33 +92,36 @@ xresn   reset_b outdummy vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * NAND latch, hold = 1 after a set
+* In each nMOS stack the feedback device sits next to the output and the input device next to
+* vss, and a weak keeper holds the middle node on vss while the feedback device is off. The inputs
+* are high between strobes, so the middle node rests on vss in either state. Without the keeper
+* the falling input edge kicked the floating node 0.2 V below vss (2.02 V drain to source at
+* tt_1v80_27c); with the input device on top the stack saw 2.06 V.
 xh1p1   hold    set_b    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xh1p2   hold    hold_b   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xh1n1   hold    set_b    h1  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
+xh1n1   hold    hold_b   h1  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xh1n2   h1      hold_b   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
+xh1n2   h1      set_b    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xh2p1   hold_b  reset_b  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xh2p2   hold_b  hold     vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xh2n1   hold_b  reset_b  h2  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
+xh2n1   hold_b  hold     h2  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xh2n2   h2      hold     vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
+xh2n2   h2      reset_b  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh1k    h1      hold     vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ weak, xh1p1 wins while hold rises
+xh2k    h2      hold_b   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ weak, xh2p1 wins while hold_b rises
 
 * flag buffer
 xfp     flag    hold_b   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26                                           $ drives clockgen and the pad
 xfn     flag    hold_b   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-.include comparator_wires.spice
 
 .ends comparator

@@ -3,8 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * Neither the BSIM4 cards nor Magic's extraction show the junctions of the deep n-well tubs and of
-* the n-wells on vnh, so they are added beside each block from its drawn area, or its estimated
-* area until it is drawn.
+* the n-wells on vnh, so they are added beside each block from its drawn area.
 * The kit's pw2dn and ps2dn diodes are not used. Placed in the macro, pw2dn fed 0.58 uA into vneg
 * at 23 mV of reverse bias and ps2dn drew 0.9 nA from vnh, while alone each leaked picoamps. Each
 * junction is therefore the drain junction of an off device with the well's area and perimeter:
@@ -23,8 +22,8 @@ xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=57.5 as=0 pd=47.2 
 .ends rail_wells
 
 .subckt comparator_wells vss vneg vnh
-xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=72  as=0 pd=36 ps=0   $ six sampling switches
-xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=120 as=0 pd=46 ps=0   $ StrongARM pMOS
+xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=64.5  as=0 pd=35.7 ps=0   $ drawn tub: six sampling switches
+xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=163.1 as=0 pd=52.4 ps=0   $ drawn StrongARM n-well
 .ends comparator_wells
 
 .subckt driver_wells vss vneg vnh
