@@ -49,10 +49,10 @@ xtail   tail   strobe_b vnh vnh sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ current-limited, see below
 
 * input pair
-xin1    pfly   top    tail vnh sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58                                             $ 4 um2 for mismatch
-xin2    pdummy dtop   tail vnh sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58                                             $ 4 um2 for mismatch
+xin1    pfly   top    tail vnh sky130_fd_pr__pfet_01v8_lvt w=6 l=2
++ ad=1.74 as=1.74 pd=12.58 ps=12.58                                           $ 12 um2: the pair sets the trip spread
+xin2    pdummy dtop   tail vnh sky130_fd_pr__pfet_01v8_lvt w=6 l=2
++ ad=1.74 as=1.74 pd=12.58 ps=12.58                                           $ 12 um2: the pair sets the trip spread
 
 * cross-coupled pair
 xcp1    outfly   outdummy pfly   vnh sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5
