@@ -19,10 +19,12 @@ xdb ckb  pb   dbs vss vdd rl_drive
 
 * flying capacitors, a second MIM stacked on each with the plates swapped
 * The plates of the lower MIM face the substrate, so the clock drives them and the tops stay light.
-xca1 ta pa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5           $ 3.9 pF in all: vnh settles about q/C short
-xca2 pa ta sky130_fd_pr__cap_mim_m3_2 w=30.3 l=31.5
-xcb1 tb pb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcb2 pb tb sky130_fd_pr__cap_mim_m3_2 w=30.3 l=31.5
+* At ff_1v98_85c the driver's draw from vnh grows as vnh rises (175 pA with 3.9 pF, 340 pA with
+* 8.6 pF), so the headroom there comes mostly from the flying and hold capacitance.
+xca1 ta pa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=70             $ 8.6 pF in all: vnh settles about q/C short
+xca2 pa ta sky130_fd_pr__cap_mim_m3_2 w=30.3 l=70
+xcb1 tb pb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=70
+xcb2 pb tb sky130_fd_pr__cap_mim_m3_2 w=30.3 l=70
 
 * cross-coupled switches, both tops swing between vneg and vnh
 * The falling top undershoots vneg by the gap of vnh below vneg + VDD, and the rising one overshoots
@@ -35,11 +37,11 @@ xpb tb ta vnh  vnh  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 
 * hold capacitors
 * Most of the hold capacitance sits on vdd, so vnh rises with the supply at power-up while vneg is
-* still at 0 V, and the strobe dips vnh by about 20 mV. The part on vneg lets vnh follow a pump
+* still at 0 V, and the strobe dips vnh by about 15 mV. The part on vneg lets vnh follow a pump
 * step in part until the next plate edge.
-xcn  vnh vneg sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5         $ 0.5 pF
-xcv1 vnh vdd  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5         $ 3.9 pF in all, stacked as the flying ones
-xcv2 vdd vnh  sky130_fd_pr__cap_mim_m3_2 w=30.3 l=31.5
+xcn  vnh vneg sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5           $ 0.5 pF
+xcv1 vnh vdd  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=70             $ 8.6 pF in all, stacked as the flying ones
+xcv2 vdd vnh  sky130_fd_pr__cap_mim_m3_2 w=30.3 l=70
 
 * ------------------------------------------------------------------------------
 * Comparator switch phases, vneg..vnh domain
@@ -97,8 +99,10 @@ xn y a lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps
 * plates of it in a fraction of a ns: the tops then overshoot vnh and vneg before the cross-coupled
 * switches follow, and their edges kick every vneg-domain gate that they drive. The long pull-down
 * device next to the plate has its gate on hi, so no gate capacitance couples the plate back into a.
+* The series device is 0.5 um long. At 1 um the falling plate lagged the rising one, and the rising
+* top dumped charge into vneg through its nfet while the other top was still high.
 .subckt rl_drive a y s lo hi
 xp y a hi hi sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xs y hi s  lo sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.06 pd=1.4 ps=0.7
+xs y hi s  lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.06 pd=1.4 ps=0.7
 xn s a  lo lo sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.7 ps=1.4
 .ends rl_drive

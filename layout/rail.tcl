@@ -234,8 +234,8 @@ set clock_columns {
     {{xi1p ph 0.42 0.15 cmp vdd cka}   {xi1n n 0.42 0.15 cmp vss cka}}
     {{xi2p ph 0.42 0.15 cka vdd ckb}   {xi2n n 0.42 0.15 cka vss ckb}}
     {{xdap ph 0.42 0.15 cka vdd pa}    {xdan n 0.42 0.15 cka vss das}}
-    {{}                                {xdas n 0.42 1 vdd das pa}}
-    {{}                                {xdbs n 0.42 1 vdd pb dbs}}
+    {{}                                {xdas n 0.42 0.5 vdd das pa}}
+    {{}                                {xdbs n 0.42 0.5 vdd pb dbs}}
     {{xdbp ph 0.42 0.15 ckb pb vdd}    {xdbn n 0.42 0.15 ckb dbs vss}}
 }
 array set track {
@@ -245,7 +245,7 @@ array set track {
 }
 array set tracks {clock,A 1  clock,B 3  clock,C 1}
 array set m3 {
-    clock,cmp 2.865  clock,cka 4.585  clock,ckb 5.815  clock,vdd 6.98  clock,pa 8.545  clock,pb 9.915
+    clock,cmp 2.865  clock,cka 4.585  clock,ckb 5.815  clock,vdd 6.98  clock,pa 8.625  clock,pb 9.415
 }
 set clock_left 4.0
 set clock_right [row_plan clock $clock_left $clock_columns]
@@ -340,15 +340,20 @@ set m3_high(neg,vnh) $y_rail(neg,top)
 # and metal5 are joined above each pair. The lower plate is widened west under the overhang of
 # the metal4 and of the upper unit's contact strip: every femtofarad from a top plate to the
 # substrate costs about 0.45 mV of vnh headroom, a plate-to-plate one nothing.
-set cap_y 33.3
+# The units are 70 um long for the vnh headroom at ff_1v98_85c. Their lower edge stays where the
+# routing below them ends.
+set cap_l    70.0
+set cap_low  17.55
+set cap_high [expr {$cap_low + $cap_l}]
+set cap_y    [expr {$cap_low + $cap_l / 2.0}]
 set caps {A 20.0  B 57.5  V 95.0}
 foreach {unit x} $caps {
-    device xc${unit}1 sky130_fd_pr__cap_mim_m3_1 $x $cap_y 0 w 31.5 l 31.5 ccov -3
-    device xc${unit}2 sky130_fd_pr__cap_mim_m3_2 [expr {$x - 2.8}] $cap_y 180 w 30.3 l 31.5
-    rect metal3 [expr {$x - 16.68}] [expr {$cap_y + 15.9}] [expr {$x + 16.68}] [expr {$cap_y + 18.7}]
-    rect metal3 [expr {$x - 19.9}] [expr {$cap_y - 15.95}] [expr {$x - 16.6}] [expr {$cap_y + 18.7}]
-    rect metal5 [expr {$x - 16.525}] [expr {$cap_y + 15.6}] [expr {$x + 13.615}] [expr {$cap_y + 18.7}]
-    set y [expr {$cap_y + 17.9}]
+    device xc${unit}1 sky130_fd_pr__cap_mim_m3_1 $x $cap_y 0 w 31.5 l $cap_l ccov -3
+    device xc${unit}2 sky130_fd_pr__cap_mim_m3_2 [expr {$x - 2.8}] $cap_y 180 w 30.3 l $cap_l
+    rect metal3 [expr {$x - 16.68}] [expr {$cap_high + 0.15}] [expr {$x + 16.68}] [expr {$cap_high + 2.95}]
+    rect metal3 [expr {$x - 19.9}] [expr {$cap_low - 0.2}] [expr {$x - 16.6}] [expr {$cap_high + 2.95}]
+    rect metal5 [expr {$x - 16.525}] [expr {$cap_high - 0.15}] [expr {$x + 13.615}] [expr {$cap_high + 2.95}]
+    set y [expr {$cap_high + 2.15}]
     via4 $x $y
     for {set k -2} {$k <= 2} {incr k} { via3 [expr {$x + $k * 0.5}] $y }
 }
@@ -357,13 +362,13 @@ foreach {unit x} $caps {
 set hold_x 90.0
 set hold_y 8.2
 device xcn sky130_fd_pr__cap_mim_m3_1 $hold_x $hold_y 0 w 15.5 l 15.5
-rect metal4 [expr {$hold_x - 8.0}] [expr {$hold_y + 7.0}] [expr {$hold_x + 6.5}] [expr {$cap_y - 16.0}]
+rect metal4 [expr {$hold_x - 8.0}] [expr {$hold_y + 7.0}] [expr {$hold_x + 6.5}] [expr {$cap_low - 0.25}]
 
 # ------------------------------------------------------------------------------
 # Wiring between the rows and the capacitors
 # ------------------------------------------------------------------------------
 
-set cap_bottom [expr {$cap_y - 16.15}]
+set cap_bottom [expr {$cap_low - 0.4}]
 set y_top_route 15.6
 
 # metal3 crossings, extended to the plates and the ports
@@ -397,7 +402,7 @@ set y_vdd 14.0
 via3 $m3(clock,vdd) $y_vdd
 via4 $m3(clock,vdd) $y_vdd
 hwire metal5 $y_vdd [expr {$m3(clock,vdd) - 0.8}] 80.6 1.6
-rect metal5 79.0 [expr {$y_vdd - 0.8}] 80.6 [expr {$cap_y - 15.5}]
+rect metal5 79.0 [expr {$y_vdd - 0.8}] 80.6 [expr {$cap_low + 0.25}]
 
 # vnh from the gate track of the long pull-downs to the hold capacitor, well below the tabs of
 # ta and tb
