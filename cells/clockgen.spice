@@ -31,15 +31,22 @@ xs1  phi1 phi1lo vdd vss cg_senselo
 xs2  phi2 phi2lo vdd vss cg_senselo
 xs3  phi2 phi2hb vdd vss cg_sensehi
 xs3b phi2hb phi2hi vdd vss cg_inv
-xla  cmp ab a vdd vss cg_nor2
-xlab phi2hi a ab vdd vss cg_nor2
-xdon cmp doneb done vdd vss cg_nor2
+* cmp is the inner input of the clearing gates, so their m, held low, does not swing every period.
+xla  ab cmp a vdd vss cg_nor2k
+xlab phi2hi a ab vdd vss cg_nor2k
+xdon doneb cmp done vdd vss cg_nor2k
 xdob phi1lo done doneb vdd vss cg_nor2
 xsb  doneb phi2hi sb vdd vss cg_nor2
-xlb  cmp bb b vdd vss cg_nor2
-xlbb sb b bb vdd vss cg_nor2
+xlb  bb cmp b vdd vss cg_nor2k
+xlbb sb b bb vdd vss cg_nor2k
 xr2  clkd2 flagb doneb x2 vdd vss cg_nand3
 xr1  ab b x1 vdd vss cg_nor2
+* The compare half clears the latches with a sub-ns fall of a, b and done, which coupled the low
+* outputs of the other latch gates 0.2 V below vss through their weak pull-ups. MOS loads on vdd
+* take that charge.
+xcab vdd ab    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=2 ad=0.23 as=0.23 pd=2.2 ps=2.2
+xcbb vdd bb    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=2 ad=0.23 as=0.23 pd=2.2 ps=2.2
+xcdb vdd doneb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=2 ad=0.23 as=0.23 pd=2.2 ps=2.2
 xdrv2 x2 phi2 test_sel tsb vdd vss cg_drive
 xdrv1 x1 phi1 test_sel tsb vdd vss cg_drive
 
@@ -52,6 +59,11 @@ xq1b q1 q1b vdd vss cg_inv
 xgnd q1b q2 gnd_en vdd vss cg_nor2
 xq2b q2 q2b vdd vss cg_inv
 xneg q2b neg_en vdd vss cg_inv
+
+* The requests drive the driver's gates directly. Their own edges, through the fast falls of q1b
+* and q2b, pushed them 70 to 100 mV past the rails, so each carries a MOS load on its resting side.
+xcgnd vdd gnd_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=2 ad=0.23 as=0.23 pd=2.2 ps=2.2
+xcneg vss neg_en vss vss sky130_fd_pr__nfet_01v8     w=0.84 l=2 ad=0.23 as=0.23 pd=2.2 ps=2.2
 
 .ends clockgen
 
@@ -76,6 +88,18 @@ xnb m b vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.06 as=0.12 pd=0.7 
 xkm vdd m vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends cg_nand2
 
+* NAND for the flops' master, whose inputs fall together at wake (the reset and the data are both
+* sleep): m floated at vss behind two off nfets and was pulled 0.29 V below it. xkp holds m high
+* while b is low.
+.subckt cg_nand2k a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
+xna y a m   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.06 pd=1.4 ps=0.7
+xnb m b vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.06 as=0.12 pd=0.7 ps=1.4
+xkp m b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
+xkm vdd m vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
+.ends cg_nand2k
+
 .subckt cg_nand3 a b c y vdd vss
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -94,6 +118,19 @@ xna y a vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 
 xnb y b vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xkm vss m vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends cg_nor2
+
+* NOR for the latches, whose inputs rise together through the feedback: with m floating at VDD
+* behind two off pfets, the rising gates kicked it to the junction clamp, 0.5 V above VDD. xkd
+* holds m low while a is high. It is used only where that kick was found, because it leaves an
+* off device with the full supply across it, about 3 pA at 85 C.
+.subckt cg_nor2k a b y vdd vss
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.06 as=0.12 pd=0.7 ps=1.4
+xpb y b m   vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.06 pd=1.4 ps=0.7
+xna y a vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xnb y b vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xkd m a vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xkm vss m vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
+.ends cg_nor2k
 
 * Rising-edge delay. The rise of m is starved through a stack of long HVT pfets whose gates sit
 * on vss, so their large gate area never switches; only small gates are charged each period. The
@@ -158,18 +195,24 @@ xnf  sn fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2   ad=0.12 as=0.12 pd=1.4
 xck clk ckb vdd vss cg_inv
 xcb ckb ck  vdd vss cg_inv
 xt1 d   ckb ck a   vdd vss cg_tgate
-xm1 a   rb  mb vdd vss cg_nand2
+xm1 a   rb  mb vdd vss cg_nand2k
 xm2 mb  ma  vdd vss cg_inv
 xt2 ma  ck  ckb a  vdd vss cg_tgate
 xt3 mb  ck  ckb b  vdd vss cg_tgate
 xrs rb  rst vdd vss cg_inv
-xs1 b   rst q  vdd vss cg_nor2
+xs1 b   rst q  vdd vss cg_nor2k
 xs2 q   qb  vdd vss cg_inv
 xt4 qb  ckb ck  b  vdd vss cg_tgate
+xcma  vdd ma  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ loads against the clock edges
+xcck  vss ck  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xcckb vdd ckb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends cg_dffr
 
 * transmission gate, on while en is high
+* The clock pair switches one tgate off before the other comes on, so the latch node floats for a
+* moment. Short devices keep the channel charge that is then dumped on it small: with L = 1 pfets
+* it was kicked 0.19 V past the rail at ff.
 .subckt cg_tgate a en enb y vdd vss
-xn a en  y vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xp a enb y vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.4 ps=1.4
+xn a en  y vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xp a enb y vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends cg_tgate

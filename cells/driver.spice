@@ -35,7 +35,7 @@ xsd4p sleepd sd3    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 
 xpn1n pgb sleepd vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xpn2n pgb slp    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.2016 as=0.2016 pd=1.38 ps=1.38
 xpn1p pgm slp    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.8064 as=0.8064 pd=2.64 ps=2.64
-xpn2p pgb sleepd pgm vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.8064 as=0.8064 pd=2.64 ps=2.64
+xpn2p pgb sleepd pgm vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8    $ narrow: the fall of pgb at entry pulled sleepd below vss through it
 xpg1n pg1 pgb vss vss sky130_fd_pr__nfet_01v8     w=4    l=0.25 ad=0.96   as=1.44   pd=1.92 ps=3.92 nf=4   $ L = 0.25 in 1 um fingers, a quarter of the leakage
 xpg1p pg1 pgb pu1 vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.48   as=0.48   pd=1.96 ps=1.96
 xpu1  pu1 vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ starves the turn-off edge
@@ -56,7 +56,7 @@ xcl4p cls    vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4    ad=0.2016 as=
 * floating and lift it above VDD.
 xp2sn p2lo p2 vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.2016 as=0.2016 pd=1.38 ps=1.38   $ long nfet pulls the threshold low
 xp2sp p2lo p2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
-xp2sc vss  p2lo vss vss sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.96   as=0.96   pd=2.96 ps=2.96   $ load against the p2 edge at wake
+xp2sc vss  p2lo vss vss sky130_fd_pr__nfet_01v8     w=5    l=4    ad=2.4    as=2.4    pd=5.96 ps=5.96   $ 170 fF against the p2 edge at wake
 xq1n  qb   p2lo qm  vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
 xq2n  qm   pg1  vss vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8
 xq1p  qb   pg1  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.4032 as=0.4032 pd=1.8  ps=1.8

@@ -216,7 +216,7 @@ set logic_columns {
     {{xsd3p ph 0.84 0.15 sd2 vdd sd3}         {xsd3n n 0.42 0.15 sd2 vss sd3}}
     {{xsd4p ph 0.84 0.15 sd3 vdd sleepd}      {xsd4n n 0.42 0.15 sd3 vss sleepd}}
     {{xpn1p ph 1.68 0.15 slp vdd pgm}         {xpn2n n 0.42 0.15 slp vss pgb}}
-    {{xpn2p ph 1.68 0.15 sleepd pgm pgb}      {xpn1n n 0.42 0.15 sleepd vss pgb}}
+    {{xpn2p ph 0.84 0.15 sleepd pgm pgb}      {xpn1n n 0.42 0.15 sleepd vss pgb}}
     {{xpg1p ph 1 0.15 pgb pu1 pg1}            {xpg1n_1 n 1 0.25 pgb vss pg1}}
     {{xkpgm ph 1 1 pgm vdd vdd}               {xpg1n_2 n 1 0.25 pgb pg1 vss}}
     {{xpu1 ph 0.42 1 vss vdd pu1}             {xpg1n_3 n 1 0.25 pgb vss pg1}}
@@ -285,7 +285,7 @@ set loads {
     {xsc3  12.3 5 4 sd3}
     {xkpu1 15.9 1 1 pu1}
     {xkcls 24.5 1 1 cls}
-    {xp2sc 29.5 2 2 p2lo}
+    {xp2sc 28.2 5 4 p2lo}
     {xkqm  32.0 1 1 qm}
     {xkpu2 34.6 1 1 pu2}
     {xkngm 40.1 1 1 ngm}

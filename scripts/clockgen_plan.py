@@ -53,9 +53,9 @@ logic = [d for d in mos if float(d[3]['l']) < 8]
 def top(name): return name.split('_')[0]
 
 rows = {
- 'first': 'xd1 xstb xd2 xcmp xr2 xdrv1 xdrv2 xs1 xs2 xs3 xs3b xr1 xsb'.split(),
+ 'first': 'xd1 xstb xd2 xcmp xr2 xdrv1 xdrv2 xs1 xs2 xs3 xs3b xr1 xsb xcab xcbb xcdb xq2b xneg xcneg'.split(),
  'second': 'xclk xclb xckf xms xmt xts xflb xla xdon xlb xlab xdob xlbb'.split(),
- 'third': 'xq1 xq2 xq1b xgnd xq2b xneg'.split(),
+ 'third': 'xq1 xq2 xq1b xgnd xcgnd'.split(),
 }
 def fmt(v):
     s = ('%.3f' % v).rstrip('0').rstrip('.')
@@ -214,9 +214,9 @@ def dev_tcl(d):
     if not d: return '{}'
     name, k, w, l, g, a, b = devtuple(d)
     return '{%s %s %s %s %s %s %s}' % (name, k, fmt(w), fmt(l), g, a, b)
-LABEL = {'first': 'first row: delays, strobe, compare half, phase drivers and their senses',
+LABEL = {'first': 'first row: delays, strobe, compare half, phase drivers, senses, latch loads, neg_en',
          'second': 'second row: clock select, flop clock gate and the phase latches',
-         'third': 'third row: sleep-entry flops and their outputs'}
+         'third': 'third row: sleep-entry flops and gnd_en'}
 for r in rows:
     out.append('# ' + LABEL[r])
     out.append('set columns(%s) {' % r)
