@@ -77,6 +77,11 @@ xco2 vdd 0 clear_b test_clear st_inv
 * Run
 * ------------------------------------------------------------------------------
 
+* At the default reltol the comparator's latch, fully resolved within a strobe, flipped to the
+* other state in some test periods (at counts 3 to 7 from a cleared vneg) with no input to
+* flip it. The same periods run with reltol=1e-4, or with a 2 ns step limit, hold the decision.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 

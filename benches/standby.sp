@@ -78,10 +78,13 @@ Iprobe 0 vneg pulse(0 -1u 6.05m 10n 10n 1u 1)
 
 * settled sleep with vneg just above the trip point and the last decision a skip, so that the first
 * strobe at 1 ms requests one pump cycle; the sleep-entry flops are in their second step
-.ic v(vneg)=-0.33 v(vgate)=-0.33 v(vvss)={vdd} v(vvssr)={vdd} v(vnh)={vdd-0.33} v(flag)={vdd}
-+ v(xdriver.p2)=0 v(xdriver.a)=-0.33 v(xdriver.b)=-0.33
-+ v(xdriver.neg)={vdd-0.33} v(xdriver.lna)={vdd-0.33} v(xdriver.lnb)=-0.33
-+ v(xdriver.gsw)=-0.33 v(xdriver.gswn)={vdd-0.33}
+* The rail starts in its sample-half state, tb and pb high. Left to the operating point, its 8.6 pF
+* flying capacitors traded about 10 pC with vneg over the first flips and swamped the pump step.
+.ic v(vneg)=-0.345 v(vgate)=-0.345 v(vvss)={vdd} v(vvssr)={vdd} v(vnh)={vdd-0.345} v(flag)={vdd}
++ v(xrail.ta)=-0.345 v(xrail.tb)={vdd-0.345} v(xrail.pa)=0 v(xrail.pb)={vdd}
++ v(xdriver.p2)=0 v(xdriver.a)=-0.345 v(xdriver.b)=-0.345
++ v(xdriver.neg)={vdd-0.345} v(xdriver.lna)={vdd-0.345} v(xdriver.lnb)=-0.345
++ v(xdriver.gsw)=-0.345 v(xdriver.gswn)={vdd-0.345}
 + v(xclockgen.q1)={vdd} v(xclockgen.q2)={vdd}
 + v(xclockgen.xq1.a)={vdd} v(xclockgen.xq1.mb)=0 v(xclockgen.xq1.ma)={vdd} v(xclockgen.xq1.b)=0
 + v(xclockgen.xq2.a)={vdd} v(xclockgen.xq2.mb)=0 v(xclockgen.xq2.ma)={vdd} v(xclockgen.xq2.b)=0
@@ -146,6 +149,7 @@ else
 
 * No figure is printed unless the macro is in settled sleep: vneg in its window, the footer gate
 * on vneg, both sleep-entry steps done, both footer drains within 20 mV of VDD and vneg drooping.
+* The refresh below also needs the first pump cycle to have moved vneg down.
   meas tran vq_start  find v(vneg)   at=$&t_quiet
   meas tran vq_end    find v(vneg)   at=$&t_end
   meas tran vg_start  find v(vgate)  at=$&t_quiet
@@ -205,6 +209,9 @@ else
   let q_pump   = -(q_pumpp - q_period)
   let step     = (vp_start - vp_end) + droop*1e-3
   let i_refresh = q_pump*droop/step
+  let stepped  = step gt 0
+  let settled  = settled & stepped
+  echo "pump_stepped = $&stepped"
 
 * vneg capacitance from the 1 pC probe step
   meas tran vc_start find v(vneg) at=6.04m
