@@ -7,8 +7,14 @@
 .include cells/wells.spice
 
 * The decision rests on about a mV of the 1 pF top plate, and the default chgtol (10 fC) scatters
-* the decisions by 20 mV.
-.options chgtol=1e-16
+* the decisions by 20 mV. Without a shunt the internal body nodes of the switch models chattered
+* at the 10 pV level between strobes, and the steps of the extracted netlist shrank to 50 ps
+* (ss_1v62_m40c ran for over 5 minutes). 1 TOhm from every node adds under 2 pA.
+.options chgtol=1e-16 rshunt=1e12
+
+* The operating point left the output latch metastable, hold and hold_b both at 0.65 V, and
+* the first transient steps then had to resolve it. The latch starts with the flag low.
+.ic v(xcmp.hold)=0 v(xcmp.hold_b)={vdd}
 
 .param tper = 4u
 

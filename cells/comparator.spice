@@ -14,8 +14,8 @@ xs1     vref   snb top    vneg sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ small, low injection
 xs2     bottom snb vss    vneg sky130_fd_pr__nfet_01v8 w=0.42 l=2
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ long, leaks vss into vneg
-xs3     bottom sn  vneg   vneg sky130_fd_pr__nfet_01v8 w=1 l=0.5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ holds bottom against kickback
+xs3     bottom sn  vneg   vneg sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                             $ holds bottom against the strobe's kick
 
 * dummy capacitor, top sampled to vss, bottom held on vss
 xcdummy dtop   dbottom sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1           $ matches xcfly
@@ -23,8 +23,8 @@ xd1     vss    snb dtop   vneg sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ matches xs1
 xd2     dbottom snb vss   vneg sky130_fd_pr__nfet_01v8 w=0.42 l=2
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ matches xs2
-xd3     dbottom sn  vss   vneg sky130_fd_pr__nfet_01v8 w=1 l=0.5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ matches xs3
+xd3     dbottom sn  vss   vneg sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                             $ matches xs3
 
 * ------------------------------------------------------------------------------
 * StrongARM
@@ -79,15 +79,19 @@ xrs4    outdummy strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ------------------------------------------------------------------------------
 
 * The outputs both rise to about Vtn before one falls back, so they pass through inverters
-* (threshold near VDD/2) before they reach the NAND latch.
+* before they reach the NAND latch. The winning output rises no higher than the tail, about 1 V
+* with the inputs near vss, so a threshold at VDD/2 missed the 13 ns strobe at ff_1v98_85c once
+* the drawn wiring loaded the outputs. The long pMOS sets the threshold at 0.79 V there and
+* 0.65 V at ss_1v62_m40c, above the 0.56 V at which both outputs sit while the latch is slow
+* to resolve at -40 C.
 
 * set and reset inverters
-xsetp   set_b   outfly   vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsetp   set_b   outfly   vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ weak, threshold under the output's swing
 xsetn   set_b   outfly   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xresp   reset_b outdummy vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xresp   reset_b outdummy vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ weak, threshold under the output's swing
 xresn   reset_b outdummy vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -22,8 +22,8 @@ xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=57.5 as=0 pd=47.2 
 .ends rail_wells
 
 .subckt comparator_wells vss vneg vnh
-xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=64.5  as=0 pd=35.7 ps=0   $ drawn tub: six sampling switches
-xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=163.1 as=0 pd=52.4 ps=0   $ drawn StrongARM n-well
+xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=77.3  as=0 pd=37.7 ps=0   $ drawn tub: six sampling switches
+xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=241.7 as=0 pd=64.4 ps=0   $ drawn StrongARM n-well
 .ends comparator_wells
 
 .subckt driver_wells vss vneg vnh

@@ -209,7 +209,7 @@ set x_mid 25.5
 set rail(logic,top)    vdd
 set rail(logic,bottom) vss
 set logic_columns {
-    {{xsetp p  0.42 0.15 outfly vdd set_b}       {xsetn n 0.42 0.35 outfly vss set_b}}
+    {{xsetp p  0.42 0.35 outfly vdd set_b}       {xsetn n 0.42 0.35 outfly vss set_b}}
     {{xh1p1 ph 0.42 0.15 set_b vdd hold}         {xh1n2 n 0.42 0.35 set_b vss h1}}
     {{xh1p2 ph 0.42 0.15 hold_b hold vdd}        {xh1n1 n 0.42 0.35 hold_b h1 hold}}
     {{}                                          {xh1k  n 0.42 1    hold h1 vss}}
@@ -217,7 +217,7 @@ set logic_columns {
     {{}                                          {xh2k  n 0.42 1    hold_b vss h2}}
     {{xh2p2 ph 0.42 0.15 hold vdd hold_b}        {xh2n1 n 0.42 0.35 hold hold_b h2}}
     {{xh2p1 ph 0.42 0.15 reset_b hold_b vdd}     {xh2n2 n 0.42 0.35 reset_b h2 vss}}
-    {{xresp p  0.42 0.15 outdummy reset_b vdd}   {xresn n 0.42 0.35 outdummy reset_b vss}}
+    {{xresp p  0.42 0.35 outdummy reset_b vdd}   {xresn n 0.42 0.35 outdummy reset_b vss}}
     {{xfp   ph 0.84 0.15 hold_b vdd flag}        {xfn   n 0.42 0.35 hold_b vss flag}}
 }
 array set track {
@@ -317,10 +317,10 @@ set cp_columns {
 }
 array set track {
     cp,A,pfly 1  cp,A,pdummy 1  cp,A,outfly 2  cp,A,outdummy 2  cp,A,tail 3
-    cp,B,outdummy 2  cp,B,outfly 3  cp,B,strobe_b 4
+    cp,B,outdummy 3  cp,B,outfly 4  cp,B,strobe_b 6
     cp,C,pfly 1  cp,C,pdummy 1  cp,C,outfly 2  cp,C,outdummy 2
 }
-array set tracks {cp,A 3  cp,B 4  cp,C 2}
+array set tracks {cp,A 3  cp,B 6  cp,C 2}
 row_geometry cp $sa_y 1 1
 row_devices cp 18.59 $cp_columns
 tie_dummies cp $cp_columns
@@ -329,59 +329,80 @@ tie_dummies cp $cp_columns
 # runs on over the vnh strip to the same length on both sides.
 touch cp A tail [expr {2 * $x_mid - $column_x(cp,4) + [strip 2]}]
 
-# strobe_b runs on tracks 1 and 4 of channel B, the latch gates between them, so that outfly
-# and outdummy each have a strobe_b neighbour over the same length
+# strobe_b runs on tracks 1 and 6 of channel B, the latch gates on tracks 3 and 4 between them,
+# so that outfly and outdummy each lie the same distance from a strobe_b wire. Tracks 2 and 5
+# carry vss shields, each fed up from a latch nfet dummy: with strobe_b on the next track each
+# output took 1.45 fF from it, and the strobe's falling edge kicked both 0.15 V below vss at
+# ff_1v98_85c. A vnh shield was tried first and coupled the tail's dip on vnh into outdummy.
 set strobe_ends [list [expr {$column_x(cp,0) - 0.2}] [expr {$column_x(cp,8) + 0.2}]]
 foreach x $strobe_ends { touch cp B strobe_b $x }
 hwire metal2 $y_track(cp,B,1) {*}$strobe_ends 0.4
 via2 $m3(cp,strobe_b) $y_track(cp,B,1)
+
+set shield_ends [list [expr {$m3(cp,outfly) - 0.2}] [expr {$m3(cp,outdummy) + 0.2}]]
+foreach k {2 5} { hwire metal2 $y_track(cp,B,$k) {*}$shield_ends 0.4 }
+set x $column_x(cp,2)
+vwire metal1 $x [expr {$y_nfet(cp) + 1.29}] [expr {$y_track(cp,B,2) + 0.16}] 0.3
+via1 $x $y_track(cp,B,2)
+set x $column_x(cp,6)
+vwire metal1 $x [expr {$y_nfet(cp) + 1.29}] [expr {$y_track(cp,B,5) + 0.16}] 0.3
+via1 $x $y_track(cp,B,5)
 row_wiring cp
 set y $y_rail(cp,bottom)
 rect metal1 $sa_rail_left [expr {$y - 0.24}] $sa_rail_right [expr {$y + 0.24}]
 htap ps $y [expr {$sa_rail_left + 0.2}] [expr {$sa_rail_right - 0.2}]
 
-# input quad, south row then north row
+# input quad, south row then north row, four columns of 3/2 pfets centred on the line
+set quad_left [expr {$x_mid - 2 * (2 + 0.58) - 1.5 * 0.5}]
 set rail(pb,top) vnh
 set pb_columns {
-    {{xdin3  pl 2 1 tie vnh vnh}}
-    {{xin2_2 pl 2 1 dtop pdummy tail}}
-    {{xin1_2 pl 2 1 top tail pfly}}
-    {{xdin4  pl 2 1 tie vnh vnh}}
+    {{xdin3  pl 3 2 tie vnh vnh}}
+    {{xin2_2 pl 3 2 dtop pdummy tail}}
+    {{xin1_2 pl 3 2 top tail pfly}}
+    {{xdin4  pl 3 2 tie vnh vnh}}
 }
 array set track {pb,A,pfly 1  pb,A,pdummy 2  pb,A,tail 3  pb,B,top 1  pb,B,dtop 2}
 array set tracks {pb,A 3  pb,B 2  pb,C 0}
-pfet_row_geometry pb $y_rail(cp,top) 2
-row_devices pb 21.59 $pb_columns
+pfet_row_geometry pb $y_rail(cp,top) 3
+row_devices pb $quad_left $pb_columns
 tie_dummies pb $pb_columns
 row_wiring pb
 
 set rail(pa,top) vnh
 set pa_columns {
-    {{xdin1  pl 2 1 tie vnh vnh}}
-    {{xin1_1 pl 2 1 top pfly tail}}
-    {{xin2_1 pl 2 1 dtop tail pdummy}}
-    {{xdin2  pl 2 1 tie vnh vnh}}
+    {{xdin1  pl 3 2 tie vnh vnh}}
+    {{xin1_1 pl 3 2 top pfly tail}}
+    {{xin2_1 pl 3 2 dtop tail pdummy}}
+    {{xdin2  pl 3 2 tie vnh vnh}}
 }
 array set track {pa,A,pfly 1  pa,A,pdummy 1  pa,A,tail 1  pa,B,top 1  pa,B,dtop 1}
 array set tracks {pa,A 1  pa,B 1  pa,C 0}
-pfet_row_geometry pa $y_rail(pb,top) 2
-row_devices pa 21.59 $pa_columns
+pfet_row_geometry pa $y_rail(pb,top) 3
+row_devices pa $quad_left $pa_columns
 tie_dummies pa $pa_columns
 row_wiring pa
 
 # vnh rails over the pfets only, joined at both ends, in one n-well kept to the pfets because
-# it leaks to the substrate all the time
-set well_left  20.4
-set well_right 30.6
+# it leaks to the substrate all the time. The quad is wider than the latch row, so the well
+# steps in around the cross-coupled pfets.
+set well_left   [expr {$quad_left - 1.19}]
+set well_right  [expr {2 * $x_mid - $well_left}]
+set latch_left  20.4
+set latch_right 30.6
 foreach row {cp pb pa} {
     set y $y_rail($row,top)
     rect metal1 $well_left [expr {$y - 0.24}] $well_right [expr {$y + 0.24}]
-    htap ns $y [expr {$well_left + 0.2}] [expr {$well_right - 0.2}]
+    if {$row eq "cp"} {
+        htap ns $y [expr {$latch_left + 0.2}] [expr {$latch_right - 0.2}]
+    } else {
+        htap ns $y [expr {$well_left + 0.2}] [expr {$well_right - 0.2}]
+    }
 }
 foreach x [list [expr {$well_left + 0.25}] [expr {$well_right - 0.25}]] {
     vwire metal1 $x $y_rail(cp,top) $y_rail(pa,top) 0.5
 }
-rect nwell $well_left [expr {$y_pfet(cp) - 1.6}] $well_right [expr {$y_rail(pa,top) + 0.6}]
+rect nwell $latch_left [expr {$y_pfet(cp) - 1.6}] $latch_right [expr {$y_rail(cp,top) + 0.6}]
+rect nwell $well_left [expr {$y_rail(cp,top) - 0.6}] $well_right [expr {$y_rail(pa,top) + 0.6}]
 set y_rail(sa,top)    $y_rail(pa,top)
 set y_rail(sa,bottom) $y_rail(cp,bottom)
 
@@ -441,12 +462,12 @@ foreach {net x_drop x_plate} [list top $m3(sa,top) [expr {$x_fly + 8.0}] dtop $m
 set rail(tub,top)    none
 set rail(tub,bottom) vneg
 set tub_columns {
-    {{} {xs3 n 1    0.5 sn   vneg   bottom}}
+    {{} {xs3 n 2    0.5 sn   vneg   bottom}}
     {{} {xs2 n 0.42 2   snb  bottom vss}}
     {{} {xs1 n 0.42 0.5 snb  vref   top}}
     {{} {xd1 n 0.42 0.5 snb  dtop   vss}}
     {{} {xd2 n 0.42 2   snb  vss    dbottom}}
-    {{} {xd3 n 1    0.5 sn   dbottom vss}}
+    {{} {xd3 n 2    0.5 sn   dbottom vss}}
 }
 array set track {
     tub,C,top 1  tub,C,dtop 1  tub,C,bottom 2  tub,C,dbottom 2  tub,C,vref 3  tub,C,vss 4
@@ -460,7 +481,8 @@ array set m3 [list tub,top [expr {$x_fly + 8.0}] tub,dtop [expr {$x_dummy - 8.0}
     tub,bottom [expr {$x_fly + 11.68}] tub,dbottom [expr {$x_dummy + 11.68}] tub,sn 31.8 tub,snb 29.3]
 set tub_left 19.51
 set y_tub [expr {$y_cap + 13.8}]
-row_geometry tub $y_tub 1 0
+set tub_wn 2
+row_geometry tub $y_tub $tub_wn 0
 set tub_right [row_devices tub $tub_left $tub_columns]
 touch tub C vss $x_spine
 touch tub C vref $x_vref
@@ -469,7 +491,7 @@ row_wiring tub
 set tub_x [expr {$tub_left - 0.4}]
 set tub_y [expr {$y_tub - 0.35}]
 set tub_w [expr {$tub_right + 0.4 - $tub_x}]
-set tub_h [expr {$y_nfet(tub) + 1.7 - $tub_y}]
+set tub_h [expr {$y_nfet(tub) + $tub_wn + 0.7 - $tub_y}]
 rect dnwell [expr {$tub_x - 1.1}] [expr {$tub_y - 1.1}] [expr {$tub_x + $tub_w + 1.1}] [expr {$tub_y + $tub_h + 1.1}]
 rect nwell [expr {$tub_x - 1.5}] [expr {$tub_y - 1.5}] [expr {$tub_x + $tub_w + 1.5}] $tub_y
 rect nwell [expr {$tub_x - 1.5}] [expr {$tub_y + $tub_h}] [expr {$tub_x + $tub_w + 1.5}] [expr {$tub_y + $tub_h + 1.5}]
