@@ -367,3 +367,66 @@ centre broke cap2m.11 (other-net metal4 within 1.34 um of the upper capacitor), 
 on an upper unit's bottom plate counts as that plate for cap2m.2b. The rail bench probed nodes
 inside the gate subcircuits (``xrail.xg1.m``), which the flat extraction renames, so the gates'
 inner nodes are now ports of the subcircuits and carry the same name in both netlists.
+
+43 Standby bench started off its settled state
+===============================================
+
+With the rail's flying capacitors at 8.6 pF, the operating point that the standby bench started
+from left the rail's plates at values that no flip gives, and the first flips traded about 10 pC
+between ``vnh`` and ``vneg``. ``vneg`` moved by 140 mV and then 210 mV before the window, the
+first pump period raised ``vneg`` instead of lowering it, and the refresh came out negative
+(-777 pA at ss_1v62_m40c, 85 C), which made the ratio look met at 0.062. The bench now starts the
+rail in its sample-half state, starts ``vneg`` at -345 mV so that one pump step crosses the trip
+point, and prints no refresh, ratio or overhead unless the first pump cycle moved ``vneg`` down.
+
+44 vneg pushed down by the rail's loads
+=======================================
+
+The doubler takes every unit of charge that it delivers to ``vnh`` out of ``vneg``. Loads on
+``vnh`` that return to ``vneg`` (the driver's and the rail's own shifters and gates) cost
+``vneg`` nothing, but the comparator's strobe returns its charge to vss (about 100 to 145 fC a
+period), so with no pump cycle ``vneg`` keeps falling wherever its leakage is smaller than that:
+the standby bench gave -0.93 mV/ms at tt_1v80_27c, 27 C, -0.56 mV/ms at ss_1v62_m40c, -40 C and
+-1.89 mV/ms at ff_1v98_85c, 85 C, and +1.9 to +2.1 mV/ms only at ss and tt at 85 C. The loop
+only stops ``vneg`` from rising above the trip point, so in a long sleep at those corners the
+gate would leave its window at the low side after some 100 ms. Not fixed: a StrongARM whose
+current returns to ``vneg``, or a bound on the low side, is needed.
+
+45 Stress at ff_1v98_85c, attempt on the clockgen and driver
+============================================================
+
+At ff_1v98_85c the limit of 1.98 V equals VDD, so any overshoot past a rail fails. The NOR
+pull-up stack nodes of the clockgen's latches were kicked to their junction clamp when both
+inputs rose together. A pull-down on the stack node (``cg_nor2k``) in the latch gates and in the
+flops, with cmp on the inner input, a keeper on the flops' NAND stack node (``cg_nand2k``),
+short transmission gates and MOS loads on the nodes that the latch clear coupled past the rails
+took the clockgen alone from 2.35 to 2.14 V extracted (1.97 V at tt, 1.81 V at ss), and the
+driver's larger p2lo shield capacitor and smaller pgb pull-down took it from 2.03 to 2.01 V. In
+the cycle bench at ff the worst core device is then at 2.22 V, where phi1 rises 0.24 V above VDD
+at start-up as phi2's rise couples through the pump's stage capacitors. L = 0.15 pfets in every
+NOR (the idea on record) sharpened the edges into the flops, which then dipped 0.35 to 0.39 V at
+ss, and was not kept. The keepers cost the clockgen about 33 fC a skipped period at ss, 85 C.
+
+46 Rail headroom bought with capacitance
+=========================================
+
+The drawn rail was 150 mV short of ``vneg`` + VDD at ff_1v98_85c: 105 mV of droop from its loads
+before the strobe, 28 mV from the strobe's charge landing on the hold capacitor alone, and 17 mV
+from the phase gates at each flip. Stronger pfet switches lost 1 to 2 mV to reverse conduction at
+the flip, and weaker cross-coupled nfets put 2.04 to 2.09 V across the tops. Flying and hold
+capacitors of 8.6 pF and a 0.5 um series device in the plate drivers (the falling plate lagged
+and the rising top dumped charge into ``vneg``) give -50.4, -38.2 and -87.7 mV extracted (tt,
+ss, ff). The block grew from 5,824 to 10,120 um2 and its charge a period from 659 to 795 fC at
+tt, because the bottom plates are larger and the driver draws more from a higher ``vnh``.
+
+47 Trip spread, attempt with a larger pair and a current-limited tail
+=====================================================================
+
+With the current-limited tail the 4/1 pair gave a trip sigma of 10.9 mV at tt_1v80_27c on the
+comparator block bench. A latch of four times the area made it worse (14.2 mV), so the pair sets
+the spread: 8/2 gave 6.2 mV but did not decide within the 13 ns strobe at ff_1v98_85c, and 6/2
+gave 7.1, 5.1 and 8.3 mV (tt, ss, ff) on the schematic. Drawn, the wiring on outfly and pfly kept
+the winning output below the set inverter's threshold at ff, so the set and reset pull-ups are
+now 0.35 um long, and the extracted comparator gives 9.1, 6.4 and 11.4 mV over 30 samples, with
+mean trip points of -355.0, -357.5 and -352.8 mV. The locked row is met; the design's sigma of
+6.7 mV is met only at ss.
