@@ -10,7 +10,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-GAP = 10.0
+GAP = 20.0
 
 
 def main():
@@ -41,7 +41,7 @@ def main():
         box = target.dbbox()
         shift = db.DCplxTrans(1.0, 0, False, x - box.left, -box.bottom)
         top.insert(db.DCellInstArray(target.cell_index(), shift))
-        label = db.DText(f"{source.name} {box.width():.0f} x {box.height():.0f} um", db.DTrans(x, -10.0))
+        label = db.DText(source.name, db.DTrans(x, -10.0))
         label.size = 6.0
         top.shapes(core.layer(235, 4)).insert(label)
         x += box.width() + GAP
