@@ -77,10 +77,12 @@ xco2 vdd 0 clear_b test_clear st_inv
 * Run
 * ------------------------------------------------------------------------------
 
-* At the default reltol the comparator's latch, fully resolved within a strobe, flipped to the
-* other state in some test periods (at counts 3 to 7 from a cleared vneg) with no input to
-* flip it. The same periods run with reltol=1e-4, or with a 2 ns step limit, hold the decision.
-.options reltol=1e-4
+* The decision rests on a few mV of the 1 pF top plate. At the default chgtol (10 fC) the step
+* control never looked at the latch nodes, and a latch fully resolved within a strobe flipped to
+* the other state with no input to flip it (at counts 3 to 7 from a cleared vneg at tt_1v80_27c,
+* and at 14 at ss_1v62_m40c); reltol=1e-4 did not stop it, itl4=100 neither. At 0.1 fC, as in
+* the trip bench, every decision holds.
+.options chgtol=1e-16
 
 .control
 set num_threads=1
