@@ -29,20 +29,26 @@ subcircuit in `cells/`, and the benches in `benches/` are plain ngspice decks.
 |---|---|---|---|
 | pump | `cells/pump.spice`, `layout/pump.tcl` | two-stage negative pump, transfer nfets in a deep n-well tub with its p-well on `vneg`, 1 pF stages, 53 pF stacked MIM reservoir, self-test clamp | extracted |
 | clockgen | `cells/clockgen.spice`, `layout/clockgen.tcl` | clock select, strobe and compare phases from starved single-edge delays, self-timed current-starved pump phases, two-step sleep entry | extracted |
-| rail | `cells/rail.spice` | cross-coupled doubler that makes `vnh` = `vneg` + VDD from plates clocked by one predriver chain, non-overlapping `vneg`-domain switch phases | schematic |
-| comparator | `cells/comparator.spice` | flying capacitor and matched dummy, pMOS-input StrongARM, output latch | schematic |
+| rail | `cells/rail.spice`, `layout/rail.tcl` | cross-coupled doubler that makes `vnh` = `vneg` + VDD from 8.6 pF stacked MIM plates clocked by one predriver chain, non-overlapping `vneg`-domain switch phases | extracted |
+| comparator | `cells/comparator.spice`, `layout/comparator.tcl` | flying capacitor and matched dummy, pMOS-input StrongARM with a current-limited tail and a common-centroid 6/2 um pair, output latch | extracted |
 | driver | `cells/driver.spice`, `layout/driver.tcl` | level shifters with kept shield nodes, triple-stacked inverter, MP2-MP3 clamp, ground switch | extracted |
 | footer | `cells/footer.spice` | 1000 um nfet_01v8, 200 fingers with shared drains | schematic only |
 | top | `cells/guardoff.spice` | wires the blocks, adds each block's well junctions (`cells/wells.spice`) and the vertical NPN of each pump p-well | |
 | selftest | `rtl/selftest.sv` | test sequencer | |
 
-Every block that is drawn has a configuration of its own (`signoff/pump.toml`, `signoff/driver.toml`,
-`signoff/clockgen.toml`) with zero DRC errors, an LVS match and one row on the block alone, and the
-macro's benches simulate its extracted netlist. The rail and the comparator are still schematics
-with estimated wire loads. Neither the device models nor the extraction show the junctions of the
-deep n-well tubs and of the n-wells on `vnh`, so `cells/wells.spice` adds them beside the blocks at
-their drawn areas, as drain junctions of off devices (the kit's well diodes gave false currents in
-the macro, `doc/failures.rst` entry 25).
+Every block but the footer is drawn by a Magic Tcl script in `layout/` from the kit's device
+generators, with the drawing primitives shared in `layout/procs.tcl`. Each has a configuration of
+its own (`signoff/pump.toml`, `signoff/clockgen.toml`, `signoff/rail.toml`,
+`signoff/comparator.toml`, `signoff/driver.toml`) with zero DRC errors, an LVS match and one row
+on the block alone, and the macro's benches simulate its extracted netlist. Neither the device
+models nor the extraction show the junctions of the deep n-well tubs and of the n-wells on `vnh`,
+so `cells/wells.spice` adds them beside the blocks at their drawn areas, as drain junctions of off
+devices (the kit's well diodes gave false currents in the macro, `doc/failures.rst` entry 25).
+
+The drawn blocks side by side, written by `make core-plot` (`scripts/core_plot.py`, KLayout's
+Python module) from the layouts of this commit:
+
+![Drawn blocks](doc/core.png)
 
 ## 2 Results
 
@@ -102,5 +108,5 @@ make test    # layouts, unit tests, the sequencer bench, and signoff run on each
 ```
 
 `make corners` runs every bench at every corner, `make mc` the comparator's mismatch run,
-`make layout` draws the pump, clockgen and driver, `make drc lvs pex` checks and extracts them, and
-`make crossings` runs the corner crossings.
+`make layout` draws the five blocks, `make drc lvs pex` checks and extracts them, `make core-plot`
+renders them, and `make crossings` runs the corner crossings.
