@@ -430,3 +430,16 @@ the winning output below the set inverter's threshold at ff, so the set and rese
 now 0.35 um long, and the extracted comparator gives 9.1, 6.4 and 11.4 mV over 30 samples, with
 mean trip points of -355.0, -357.5 and -352.8 mV. The locked row is met; the design's sigma of
 6.7 mV is met only at ss.
+
+48 Trip spread, attempt with a stronger tail
+============================================
+
+In the macro the 0.42/2 um tail left 7 of 30 mismatch samples at ff_1v98_85c undecided at the
+end of the 13 ns strobe (the search ran to its lowest code) and the check strobes disagreed in
+most of the rest, so the 3-sigma bounds there were -449.8 to -279.5 mV, while tt_1v80_27c
+(-378.8 to -327.6 mV) and ss_1v62_m40c (-380.7 to -331.6 mV) were met. A 0.84/2 um tail decides
+every ff sample (-380.8 to -310.9 mV, sigma 11.7 mV) and keeps tt (-380.0 to -319.5 mV), but at
+ss the stronger kick widens the spread to a sigma of 12.0 mV, and the bounds reach -391.4 mV,
+1.4 mV past the limit. The 0.84/2 tail stays, because every decision then completes. A strobe
+that is longer at ff, or a tail whose current does not grow so much from ss to ff, is the next
+step.
