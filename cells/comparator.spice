@@ -45,9 +45,8 @@ xsin    strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * still settling back from that kick at different rates: at tt the trip sat 8 mV high and the
 * decisions scattered over 20 mV around it. A slow tail keeps the kick within the bottom-plate
 * switches' settling and runs the pair at a lower overdrive, with more gain ahead of the latch.
-* At 0.42/2 most mismatch samples did not decide within the 13 ns strobe at ff_1v98_85c.
-xtail   tail   strobe_b vnh vnh sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26                                           $ current-limited, see below
+xtail   tail   strobe_b vnh vnh sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ current-limited, see below
 
 * input pair
 xin1    pfly   top    tail vnh sky130_fd_pr__pfet_01v8_lvt w=6 l=2

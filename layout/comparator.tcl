@@ -309,7 +309,7 @@ set cp_columns {
     {{}                                        {xrs3  n  0.42 0.15 strobe_b vss outfly}}
     {{xdcp1 pl 1 0.5 tie vnh vnh}              {xdcn1 nl 1 0.5 tie vss vss}}
     {{xcp1  pl 1 0.5 outdummy pfly outfly}     {xcn1  nl 1 0.5 outdummy outfly vss}}
-    {{xtail pl 0.84 2 strobe_b tail vnh}       {}}
+    {{xtail pl 0.42 2 strobe_b tail vnh}       {}}
     {{xcp2  pl 1 0.5 outfly outdummy pdummy}   {xcn2  nl 1 0.5 outfly vss outdummy}}
     {{xdcp2 pl 1 0.5 tie vnh vnh}              {xdcn2 nl 1 0.5 tie vss vss}}
     {{}                                        {xrs4  n  0.42 0.15 strobe_b outdummy vss}}
