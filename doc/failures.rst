@@ -440,6 +440,7 @@ most of the rest, so the 3-sigma bounds there were -449.8 to -279.5 mV, while tt
 (-378.8 to -327.6 mV) and ss_1v62_m40c (-380.7 to -331.6 mV) were met. A 0.84/2 um tail decides
 every ff sample (-380.8 to -310.9 mV, sigma 11.7 mV) and keeps tt (-380.0 to -319.5 mV), but at
 ss the stronger kick widens the spread to a sigma of 12.0 mV, and the bounds reach -391.4 mV,
-1.4 mV past the limit. The 0.84/2 tail stays, because every decision then completes. A strobe
-that is longer at ff, or a tail whose current does not grow so much from ss to ff, is the next
-step.
+1.4 mV past the limit. In the clean-clone run with it the gate fell to -469 mV at tt_1v80_27c
+(three phases met of four) and the self-test retest failed at ss_1v62_m40c, so the 0.42/2 tail
+was restored. A strobe that is longer at ff, or a tail whose current does not grow so much from
+ss to ff, is the next step.
