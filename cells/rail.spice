@@ -56,6 +56,19 @@ xg2 sn  ta snbr g2m vneg vnh rl_nor2
 xo1 snr  sn   o1m o1s vneg vnh rl_buf
 xo2 snbr snb  o2m o2s vneg vnh rl_buf
 
+* ------------------------------------------------------------------------------
+* Charge return, vss into vneg
+* ------------------------------------------------------------------------------
+
+* The doubler takes out of vneg all that it delivers to vnh, and the comparator's strobe charge
+* leaves vnh for vss, so with no pump cycle vneg fell wherever its leakage was smaller (about
+* 100 fC a period at ff_1v98_85c). This capacitor, moved from vss to vneg once a period, returns
+* more than that and puts a lower bound on the regulation loop. It is tied to vneg in the sample
+* half, with the pump, so vneg is still in the compare half.
+xcq  q   vss sky130_fd_pr__cap_mim_m3_1 w=24 l=10               $ 0.48 pF, about 170 fC at -0.35 V
+xqn  q   snb vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xqs  q   sn  vss  vneg sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
 .ends rail
 
 * ------------------------------------------------------------------------------

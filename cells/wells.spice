@@ -17,7 +17,7 @@ xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=47.6 as=0 pd=27.8 
 .ends pump_wells
 
 .subckt rail_wells vss vneg vnh
-xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=82.8 as=0 pd=65.7 ps=0   $ drawn tub: cross-coupled switches and phase gates
+xtub vss vneg vneg vneg sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=91.5 as=0 pd=72.1 ps=0   $ drawn tub: cross-coupled switches, phase gates, charge return
 xnw  vss vnh  vnh  vnh  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=57.5 as=0 pd=47.2 ps=0   $ drawn phase-gate n-well
 .ends rail_wells
 

@@ -7,6 +7,7 @@ snap internal
 load rail -silent
 
 source [file join [file dirname [info script]] procs.tcl]
+source [file join [file dirname [info script]] rows.tcl]
 
 # ------------------------------------------------------------------------------
 # Double rows
@@ -18,7 +19,6 @@ source [file join [file dirname [info script]] procs.tcl]
 # one column share their gate. A net that joins only two neighbouring nfet strips is a jumper, a
 # metal1 bar just below the nfets. A net in two channels or more takes a metal3 crossing, placed
 # next to its strips so that each channel needs one track.
-set pitch 0.6
 
 proc column_width {column} {
     set width 0
@@ -26,11 +26,6 @@ proc column_width {column} {
         if {$dev ne ""} { set width [expr {max($width, [lindex $dev 3] + 0.58)}] }
     }
     return $width
-}
-
-proc touch {row channel net x} {
-    global touches
-    lappend touches($row,$channel,$net) $x
 }
 
 # column centres and the places where each net meets a channel, then the row's right end
@@ -63,33 +58,6 @@ proc row_plan {row x0 columns} {
         incr index
     }
     return [expr {$x - 0.5}]
-}
-
-proc row_geometry {row y0 wn wp} {
-    global tracks y_track y_rail y_nfet y_pfet pitch
-    set y_rail($row,bottom) $y0
-    set y $y0
-    for {set k 1} {$k <= $tracks($row,C)} {incr k} {
-        set y_track($row,C,$k) [expr {$y0 + 0.74 + ($k - 1) * $pitch}]
-        set y $y_track($row,C,$k)
-    }
-    set y_nfet($row) [expr {$tracks($row,C) ? $y + 0.46 : $y0 + 0.7}]
-    for {set k 1} {$k <= $tracks($row,B)} {incr k} {
-        set y_track($row,B,$k) [expr {$y_nfet($row) + $wn + 0.79 + ($k - 1) * $pitch}]
-        set y $y_track($row,B,$k)
-    }
-    set y_pfet($row) [expr {$y + $wp + 0.835}]
-    set y $y_pfet($row)
-    for {set k 1} {$k <= $tracks($row,A)} {incr k} {
-        set y_track($row,A,$k) [expr {$y_pfet($row) + 0.5 + ($k - 1) * $pitch}]
-        set y $y_track($row,A,$k)
-    }
-    set y_rail($row,top) [expr {$tracks($row,A) ? $y + 0.74 : $y + 0.7}]
-}
-
-proc track_y {row channel net} {
-    global track y_track
-    return $y_track($row,$channel,$track($row,$channel,$net))
 }
 
 proc row_devices {row columns} {
@@ -286,21 +254,25 @@ set neg_columns {
     {{xo1p1 ph 0.42 0.35 snr vnh o1m}   {xo1n1 n 0.42 0.5 snr vneg o1m}}
     {{xo1p2 ph 0.42 0.35 o1m vnh sn}    {xo1n2 n 0.42 0.15 o1m sn o1s}}
     {{}                                 {xo1n3 n 0.42 4 vnh o1s vneg}}
+    {{}                                 {xqn n 0.42 0.5 snbe vneg q}}
+    {{}                                 {xqs n 0.42 0.5 sn q vss}}
 }
 # The used tracks of channel B are spread over its height, for less coupling between them. ta
-# crosses below A, tb below B, vnh in the n-well.
+# crosses below A, tb below B, vnh in the n-well. snbe is snb carried to the charge return on the
+# free top track, joined to snb by the snb crossing.
 array set track {
     neg,A,g1m 1  neg,A,g2m 1  neg,A,o1m 1  neg,A,o2m 1  neg,A,sn 1  neg,A,snb 1  neg,A,snbr 1
     neg,A,snr 1  neg,A,ta 1  neg,A,tb 1
     neg,B,vnh 1  neg,B,o2m 3  neg,B,sn 3  neg,B,tb 3  neg,B,snb 5  neg,B,snr 5  neg,B,o1m 7
-    neg,B,snbr 7  neg,B,ta 9
+    neg,B,snbr 7  neg,B,ta 9  neg,B,snbe 10
     neg,C,g1m 1  neg,C,g2m 1  neg,C,o1m 1  neg,C,o2m 1  neg,C,sn 1  neg,C,snb 1  neg,C,snbr 1
-    neg,C,snr 1  neg,C,ta 1  neg,C,tb 1
+    neg,C,snr 1  neg,C,ta 1  neg,C,tb 1  neg,C,q 1  neg,C,vss 1
 }
 array set tracks {neg,A 1  neg,B 10  neg,C 1}
 array set m3 {
     neg,vnh 24.645  neg,snb 25.765  neg,o2m 26.655  neg,g1m 28.235  neg,snr 32.105  neg,ta 33.8
-    neg,tb 35.55  neg,snbr 37.21  neg,g2m 41.085  neg,o1m 42.59  neg,sn 44.1
+    neg,tb 35.55  neg,snbr 37.21  neg,g2m 41.085  neg,o1m 42.59  neg,sn 44.1  neg,q 51.15  neg,snbe 25.765
+    neg,vss 53.43
 }
 set jumper(neg,o1s) {}
 set jumper(neg,o2s) {}
@@ -364,6 +336,12 @@ set hold_y 8.2
 device xcn sky130_fd_pr__cap_mim_m3_1 $hold_x $hold_y 0 w 15.5 l 15.5
 rect metal4 [expr {$hold_x - 8.0}] [expr {$hold_y + 7.0}] [expr {$hold_x + 6.5}] [expr {$cap_low - 0.25}]
 
+# charge return capacitor east of the tub, between the vnh line and the vdd line, its top plate
+# on q and its bottom plate on vss
+set return_x 66.0
+set return_y 11.0
+device xcq sky130_fd_pr__cap_mim_m3_1 $return_x $return_y 0 w 24 l 10
+
 # ------------------------------------------------------------------------------
 # Wiring between the rows and the capacitors
 # ------------------------------------------------------------------------------
@@ -380,6 +358,8 @@ set m3_low(neg,snb)   0.0
 set m3_high(neg,ta)   $y_top_route
 set m3_high(neg,tb)   $y_top_route
 set m3_high(clock,vdd) 14.0
+set m3_high(neg,q)    11.0
+set m3_high(neg,vss)  7.5
 foreach key [array names m3] {
     vwire metal3 $m3($key) [expr {$m3_low($key) - 0.2}] [expr {$m3_high($key) + 0.2}] 0.3
 }
@@ -416,6 +396,15 @@ via1 $x_vneg $y_rail(neg,bottom)
 hwire metal2 $y_rail(neg,bottom) [expr {$x_vneg - 0.16}] 81.1 0.32
 via2 80.9 $y_rail(neg,bottom)
 rect metal3 80.7 [expr {$y_rail(neg,bottom) - 0.4}] [expr {$hold_x - 8.5}] [expr {$y_rail(neg,bottom) + 0.4}]
+
+# q on metal4 into the top plate of the return capacitor, vss on metal3 into its bottom plate
+# and down to the tub ring
+via3 $m3(neg,q) 11.0
+hwire metal4 11.0 [expr {$m3(neg,q) - 0.25}] [expr {$return_x - 10.0}] 0.5
+hwire metal3 7.5 [expr {$m3(neg,vss) - 0.15}] [expr {$return_x - 11.5}] 0.4
+set y_vss [track_y neg C vss]
+rect mcon [expr {$m3(neg,vss) - 0.085}] [expr {$y_vss - 0.085}] [expr {$m3(neg,vss) + 0.085}] [expr {$y_vss + 0.085}]
+via1 $m3(neg,vss) $y_vss
 
 # tub ring to the vss rail
 set x_ring [expr {$tub_x - 0.55}]
