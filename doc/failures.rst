@@ -389,8 +389,8 @@ period), so with no pump cycle ``vneg`` keeps falling wherever its leakage is sm
 the standby bench gave -0.93 mV/ms at tt_1v80_27c, 27 C, -0.56 mV/ms at ss_1v62_m40c, -40 C and
 -1.89 mV/ms at ff_1v98_85c, 85 C, and +1.9 to +2.1 mV/ms only at ss and tt at 85 C. The loop
 only stops ``vneg`` from rising above the trip point, so in a long sleep at those corners the
-gate would leave its window at the low side after some 100 ms. Not fixed: a StrongARM whose
-current returns to ``vneg``, or a bound on the low side, is needed.
+gate would leave its window at the low side after some 100 ms. Entry 49 gives the bound on the
+low side.
 
 45 Stress at ff_1v98_85c, attempt on the clockgen and driver
 ============================================================
@@ -444,3 +444,60 @@ ss the stronger kick widens the spread to a sigma of 12.0 mV, and the bounds rea
 (three phases met of four) and the self-test retest failed at ss_1v62_m40c, so the 0.42/2 tail
 was restored. A strobe that is longer at ff, or a tail whose current does not grow so much from
 ss to ff, is the next step.
+
+49 Lower bound on vneg from a charge return
+===========================================
+
+A 0.48 pF MIM capacitor in the rail is tied to ``vneg`` in the sample half and to vss in the
+compare half, so each period it carries about 170 fC from vss into ``vneg``, more than the
+comparator's strobe takes out of ``vneg`` through the doubler. With no pump cycle the standby
+bench (all five blocks extracted, run at commit af2afd5) now shows ``vneg`` rising by 0.95 mV/ms
+at tt_1v80_27c, 27 C, where it fell by 0.93 mV/ms, by 0.85 mV/ms at ff_1v98_85c, 85 C and by
+0.26 mV/ms at ff_1v98_85c, -40 C, the smallest margin found, so the loop holds ``vneg`` at the
+trip point at every leakage. Only about three quarters of the charge shows as a rise of
+``vneg``, because the hold capacitance on vdd follows ``vneg`` through the doubler. The
+capacitor is sized for the fast process at low temperature, where the strobe charge is largest
+(about 107 fC a period from ``vnh``) and the leakage smallest. It costs the pump about 180 pA of
+refresh at 85 C, which takes the standby ratio at tt_1v80_27c, 85 C from 0.085 to 0.108. The
+rail's own headroom moved from -50.4, -38.2 and -87.7 mV to -54.9, -42.9 and -91.3 mV (tt, ss,
+ff) on its block bench, extracted.
+
+50 Stress at ff_1v98_85c, attempt on the driver's pg1 dip
+=========================================================
+
+At wake pg2 falls in about 0.25 ns. The edge couples through MP2's gate into p1, which drops from
+1.954 to 1.80 V while pg1 already sits at vss, and MP1's gate-drain capacitance carries the drop
+onto pg1 (-29 mV at ff_1v98_85c, -20 mV at tt_1v80_27c and -11 mV at ss_1v62_m40c on the driver
+block bench). Weaker pg1 or pg2 pull-downs, a 20 to 50 fF capacitor from qb or p2 to pg1, or a
+late pull-down gated by clb brought the dip to between -0.04 and -15 mV on the schematic, but
+each moved the excess to another node (pu1 to 2.03 V, pu2 to about 2.02 V, qb 0.64 V below vss)
+or still missed at ss. None was kept.
+
+51 Stress at ff_1v98_85c, attempt with a phase keeper
+=====================================================
+
+A 2/0.15 um pfet from VDD to phi1, off from phi2's sensed rise until the compare half clears the
+phase latches, held phi1 within 4 mV of VDD through every pump cycle at ff_1v98_85c, against
+255 mV before, and left start-up unchanged. This was run on the extracted clockgen with the
+keeper's eight devices and 5.5 fF of estimated wiring added. The worst core device over a 2.2 ms
+start-up fell from 2.235 to 2.142 V. What is left is a 41 mV kick on phi1 at each falling clock
+edge, NOR stack nodes of the phase latches at 2.14 V, and the flops at 2.153 V at wake. At
+ff_1v98_85c the limit equals VDD, and in the drawn macro 344 devices in all five blocks pass it
+by more than 50 uV, among them gates on bench pins driven through 1 kOhm (test_clear at
+1.985 V). The keeper was not drawn, because the clockgen's placement tables come from
+``scripts/clockgen_plan.py``, which must list every device.
+
+52 Stage nodes below vneg, attempt with low-threshold transfer devices
+======================================================================
+
+On the pump block bench with ``vneg`` held at -350 mV, the drawn pump's stage nodes fall 455, 508
+and 404 mV below ``vneg`` (tt, ss, ff). Low-threshold transfer devices in the same footprint gave
+398, 459 and 340 mV, and wider or long-channel low-threshold devices at most brought
+ss_1v62_m40c to 306 mV (800/2 um). At -40 C a diode-connected device needs about 300 mV of
+gate-source voltage for the 0.5 to 1.6 uA of a 1 us phase edge even at 1600 um2 of gate, at about
+60 mV a decade, so the 250 mV of the pump_forward row is not reached at ss_1v62_m40c with the
+diode connection and the 1 us edges that the self-test's 1 MHz clock needs. Halving the stage
+capacitors gained 17 mV at ss and halved the charge. The extra leakage of the transfer devices
+was at most 2 pA, because the first device sets the reverse current, but a wider device needs a
+larger tub, which leaks about 0.9 pA a um2 at 85 C in the macro's junction stand-in. Nothing was
+kept.
