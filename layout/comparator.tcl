@@ -7,6 +7,7 @@ snap internal
 load comparator -silent
 
 source [file join [file dirname [info script]] procs.tcl]
+source [file join [file dirname [info script]] rows.tcl]
 
 set kind(pl) sky130_fd_pr__pfet_01v8_lvt
 set kind(nl) sky130_fd_pr__nfet_01v8_lvt
@@ -30,40 +31,6 @@ proc fet {name type x y w l} {
 # Each column is {pfet nfet}, each device {name type w l gate left right}. Where a column's two
 # gates differ, the pfet's track lies above the nfet's. A net in two channels or more takes a
 # metal3 crossing at m3(row,net).
-set pitch 0.6
-
-proc row_geometry {row y0 wn wp} {
-    global tracks y_track y_rail y_nfet y_pfet pitch
-    set y_rail($row,bottom) $y0
-    set y $y0
-    for {set k 1} {$k <= $tracks($row,C)} {incr k} {
-        set y_track($row,C,$k) [expr {$y0 + 0.74 + ($k - 1) * $pitch}]
-        set y $y_track($row,C,$k)
-    }
-    set y_nfet($row) [expr {$tracks($row,C) ? $y + 0.46 : $y0 + 0.7}]
-    for {set k 1} {$k <= $tracks($row,B)} {incr k} {
-        set y_track($row,B,$k) [expr {$y_nfet($row) + $wn + 0.79 + ($k - 1) * $pitch}]
-        set y $y_track($row,B,$k)
-    }
-    set y_pfet($row) [expr {$y + $wp + 0.835}]
-    set y $y_pfet($row)
-    for {set k 1} {$k <= $tracks($row,A)} {incr k} {
-        set y_track($row,A,$k) [expr {$y_pfet($row) + 0.5 + ($k - 1) * $pitch}]
-        set y $y_track($row,A,$k)
-    }
-    set y_rail($row,top) [expr {$tracks($row,A) ? $y + 0.74 : $y + 0.7}]
-}
-
-proc track_y {row channel net} {
-    global track y_track
-    if {![info exists track($row,$channel,$net)]} { error "$row: no track for $net in channel $channel" }
-    return $y_track($row,$channel,$track($row,$channel,$net))
-}
-
-proc touch {row channel net x} {
-    global touches
-    lappend touches($row,$channel,$net) $x
-}
 
 proc pfet_strip {row net x} {
     global y_pfet y_rail rail
@@ -492,23 +459,7 @@ set tub_x [expr {$tub_left - 0.4}]
 set tub_y [expr {$y_tub - 0.35}]
 set tub_w [expr {$tub_right + 0.4 - $tub_x}]
 set tub_h [expr {$y_nfet(tub) + $tub_wn + 0.7 - $tub_y}]
-rect dnwell [expr {$tub_x - 1.1}] [expr {$tub_y - 1.1}] [expr {$tub_x + $tub_w + 1.1}] [expr {$tub_y + $tub_h + 1.1}]
-rect nwell [expr {$tub_x - 1.5}] [expr {$tub_y - 1.5}] [expr {$tub_x + $tub_w + 1.5}] $tub_y
-rect nwell [expr {$tub_x - 1.5}] [expr {$tub_y + $tub_h}] [expr {$tub_x + $tub_w + 1.5}] [expr {$tub_y + $tub_h + 1.5}]
-rect nwell [expr {$tub_x - 1.5}] $tub_y $tub_x [expr {$tub_y + $tub_h}]
-rect nwell [expr {$tub_x + $tub_w}] $tub_y [expr {$tub_x + $tub_w + 1.5}] [expr {$tub_y + $tub_h}]
-
-# n-tap ring on vss in local interconnect, so that metal1 crosses it freely
-foreach {layer inner outer} {nsd 0.3 0.8 locali 0.4 0.7} {
-    rect $layer [expr {$tub_x - $outer}] [expr {$tub_y - $outer}] [expr {$tub_x + $tub_w + $outer}] [expr {$tub_y - $inner}]
-    rect $layer [expr {$tub_x - $outer}] [expr {$tub_y + $tub_h + $inner}] [expr {$tub_x + $tub_w + $outer}] [expr {$tub_y + $tub_h + $outer}]
-    rect $layer [expr {$tub_x - $outer}] [expr {$tub_y - $inner}] [expr {$tub_x - $inner}] [expr {$tub_y + $tub_h + $inner}]
-    rect $layer [expr {$tub_x + $tub_w + $inner}] [expr {$tub_y - $inner}] [expr {$tub_x + $tub_w + $outer}] [expr {$tub_y + $tub_h + $inner}]
-}
-rect nsc $tub_x [expr {$tub_y - 0.635}] [expr {$tub_x + $tub_w}] [expr {$tub_y - 0.465}]
-rect nsc $tub_x [expr {$tub_y + $tub_h + 0.465}] [expr {$tub_x + $tub_w}] [expr {$tub_y + $tub_h + 0.635}]
-rect nsc [expr {$tub_x - 0.635}] $tub_y [expr {$tub_x - 0.465}] [expr {$tub_y + $tub_h}]
-rect nsc [expr {$tub_x + $tub_w + 0.465}] $tub_y [expr {$tub_x + $tub_w + 0.635}] [expr {$tub_y + $tub_h}]
+tub $tub_x $tub_y $tub_w $tub_h
 
 # p-tap row on vneg
 rect metal1 [expr {$tub_x + 0.1}] [expr {$y_tub - 0.24}] [expr {$tub_x + $tub_w - 0.1}] [expr {$y_tub + 0.24}]

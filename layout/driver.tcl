@@ -392,23 +392,8 @@ set tub_w 12.285
 set tub_h 5.93
 set yb [expr {$ty + 0.9}]
 
-rect dnwell [expr {$tx - 1.1}] [expr {$ty - 1.1}] [expr {$tx + $tub_w + 1.1}] [expr {$ty + $tub_h + 1.1}]
-rect nwell [expr {$tx - 1.5}] [expr {$ty - 1.5}] [expr {$tx + $tub_w + 1.5}] $ty
-rect nwell [expr {$tx - 1.5}] [expr {$ty + $tub_h}] [expr {$tx + $tub_w + 1.5}] [expr {$ty + $tub_h + 1.5}]
-rect nwell [expr {$tx - 1.5}] $ty $tx [expr {$ty + $tub_h}]
-rect nwell [expr {$tx + $tub_w}] $ty [expr {$tx + $tub_w + 1.5}] [expr {$ty + $tub_h}]
-
-# n-tap ring on vss, local interconnect only, tied down to the vss rail at one corner
-foreach {layer inner outer} {nsd 0.3 0.8 locali 0.4 0.7} {
-    rect $layer [expr {$tx - $outer}] [expr {$ty - $outer}] [expr {$tx + $tub_w + $outer}] [expr {$ty - $inner}]
-    rect $layer [expr {$tx - $outer}] [expr {$ty + $tub_h + $inner}] [expr {$tx + $tub_w + $outer}] [expr {$ty + $tub_h + $outer}]
-    rect $layer [expr {$tx - $outer}] [expr {$ty - $inner}] [expr {$tx - $inner}] [expr {$ty + $tub_h + $inner}]
-    rect $layer [expr {$tx + $tub_w + $inner}] [expr {$ty - $inner}] [expr {$tx + $tub_w + $outer}] [expr {$ty + $tub_h + $inner}]
-}
-rect nsc [expr {$tx}] [expr {$ty - 0.635}] [expr {$tx + $tub_w}] [expr {$ty - 0.465}]
-rect nsc [expr {$tx}] [expr {$ty + $tub_h + 0.465}] [expr {$tx + $tub_w}] [expr {$ty + $tub_h + 0.635}]
-rect nsc [expr {$tx - 0.635}] $ty [expr {$tx - 0.465}] [expr {$ty + $tub_h}]
-rect nsc [expr {$tx + $tub_w + 0.465}] $ty [expr {$tx + $tub_w + 0.635}] [expr {$ty + $tub_h}]
+# tub, its n-tap ring tied down to the vss rail at one corner
+tub $tx $ty $tub_w $tub_h
 rect mcon [expr {$tx + $tub_w + 0.465}] [expr {$ty - 0.635}] [expr {$tx + $tub_w + 0.635}] [expr {$ty - 0.465}]
 rect metal1 [expr {$tx + $tub_w + 0.4}] [expr {$y_bottom}] [expr {$tx + $tub_w + 0.7}] [expr {$ty - 0.4}]
 

@@ -172,26 +172,6 @@ proc rail_line {row side x0 x1 type} {
     htap $type $y [expr {$x0 + 0.2}] [expr {$x1 - 0.2}]
 }
 
-# a deep n-well tub around a p-well of w by h from (x, y), with its n-tap ring in local
-# interconnect, so that metal1 crosses it freely
-proc tub {x y w h} {
-    rect dnwell [expr {$x - 1.1}] [expr {$y - 1.1}] [expr {$x + $w + 1.1}] [expr {$y + $h + 1.1}]
-    rect nwell [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + $w + 1.5}] $y
-    rect nwell [expr {$x - 1.5}] [expr {$y + $h}] [expr {$x + $w + 1.5}] [expr {$y + $h + 1.5}]
-    rect nwell [expr {$x - 1.5}] $y $x [expr {$y + $h}]
-    rect nwell [expr {$x + $w}] $y [expr {$x + $w + 1.5}] [expr {$y + $h}]
-    foreach {layer inner outer} {nsd 0.3 0.8 locali 0.4 0.7} {
-        rect $layer [expr {$x - $outer}] [expr {$y - $outer}] [expr {$x + $w + $outer}] [expr {$y - $inner}]
-        rect $layer [expr {$x - $outer}] [expr {$y + $h + $inner}] [expr {$x + $w + $outer}] [expr {$y + $h + $outer}]
-        rect $layer [expr {$x - $outer}] [expr {$y - $inner}] [expr {$x - $inner}] [expr {$y + $h + $inner}]
-        rect $layer [expr {$x + $w + $inner}] [expr {$y - $inner}] [expr {$x + $w + $outer}] [expr {$y + $h + $inner}]
-    }
-    rect nsc $x [expr {$y - 0.635}] [expr {$x + $w}] [expr {$y - 0.465}]
-    rect nsc $x [expr {$y + $h + 0.465}] [expr {$x + $w}] [expr {$y + $h + 0.635}]
-    rect nsc [expr {$x - 0.635}] $y [expr {$x - 0.465}] [expr {$y + $h}]
-    rect nsc [expr {$x + $w + 0.465}] $y [expr {$x + $w + 0.635}] [expr {$y + $h}]
-}
-
 # ------------------------------------------------------------------------------
 # Plate clocks, vdd domain
 # ------------------------------------------------------------------------------
