@@ -11,6 +11,12 @@
 xdut vdd 0 vvss sleep clk_slow clk_test vref test_sel test_clear flag vneg vgate guardoff
 xdom vdd 0 vvss dom_d dom_clk dom_rst_b dom_q domain
 
+* At the default chgtol (10 fC) a resolved latch was tipped by the strobe's fall in the second
+* period at tt_1v80_27c and gave a false first flag with vneg at -10 mV. 1 fC holds the decisions
+* here, at about 34 minutes a corner against 20. The 0.1 fC of the trip and self-test benches,
+* which judge the trip point to a mV, kept this run from finishing in 40 minutes.
+.options chgtol=1e-15
+
 * ------------------------------------------------------------------------------
 * Supply, clocks, reference and controls
 * ------------------------------------------------------------------------------

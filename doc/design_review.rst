@@ -138,45 +138,49 @@ A case marked open has no passing run yet, and its row stands in ``signoff/pendi
      - The clockgen's long-inverter delay lines became starved single stages, and its sleep
        flops stop clocking once entry is done. The rail's plate clocks no longer fight the
        cross-coupled pair. The standby bench splits supply charge and static current by block.
-     - standby, ``q_BLOCK_fc`` and ``i_BLOCK_pa``; open against the 0.2 pC allowance
+       The quiet charge is still about 1.3 to 1.5 pC a period, most of it the rail's.
+     - standby, ``q_BLOCK_fc`` and ``i_BLOCK_pa``; open (``standby_ratio`` in
+       ``signoff/pending``)
    * - R16
      - The driver's shifter shield nodes floated and were kicked, 2.3 to 2.5 V across the input
        pMOS.
      - serious
      - The charge-cancelling capacitors are gone, and a keeper holds each shield node at vss
-       while its input is off.
-     - cycle, ``driver_stress``: the shifters stay under 1.98 V at every corner; at ff_1v98_85c two
-       other nodes (``p2lo``, ``sleepd``) overshoot VDD by 40 to 50 mV, open
+       while its input is off. The shifters stay under 1.98 V at every corner.
+     - cycle, ``driver_stress``; met at tt and ss, open at ff_1v98_85c, where pg1 dips about
+       30 mV below vss at wake (design failures 45 and 50)
    * - R17
      - Nodes beyond the rails in the clockgen's stacks and delay lines and in the comparator.
      - serious
-     - Stack middle nodes carry a MOS load; the delay lines were replaced. A NOR pull-up stack
-       node is still kicked to its junction clamp.
-     - cycle, ``core_stress``; open
+     - Stack middle nodes carry a MOS load or a keeper, the delay lines were replaced and the
+       comparator's latch stacks reordered. At ff_1v98_85c, where the limit equals VDD, phi1
+       still overshoots VDD at start-up through the pump's stage capacitors.
+     - cycle, ``core_stress``; met at tt and ss, open at ff_1v98_85c (design failures 45
+       and 51)
    * - R18
      - The rail was 0.35 to 0.45 V short of ``vneg`` + VDD at every corner, and its top plates
        fell 0.35 V below ``vneg``.
      - serious
      - The second plate clock came from the first plate's slow node, so the first top plate was
        held on ``vneg`` while its bottom rose and its charge went into ``vneg``. Both plates are
-       now driven from the predriver chain, the flying capacitors are 3.9 pF stacked MIMs and
-       the hold capacitance sits mostly on VDD.
-     - rail block bench and cycle, ``rail_headroom``: -62.7 mV (tt) and -42.4 mV (ss); open at
-       ff_1v98_85c (-123.9 mV), where the driver's RVT shifter inputs leak from ``vnh``
+       now driven from the predriver chain, and the flying and hold capacitors are 8.6 pF
+       stacked MIMs, most of the hold capacitance on VDD.
+     - rail block bench and cycle, ``rail_headroom``; met at every corner
    * - R19
      - The retest from a regulated ``vneg`` never flagged.
      - serious
      - The clamp's shifter could not flip from a ``vnh`` only 1 V above ground, so the clamp
        never cleared ``vneg``. Its input pMOS and shields are now short devices with keepers on
-       the shield nodes, and it flips from a ``vnh`` 100 mV short at every corner. Both clears
-       reach 0 V; false comparator flags in test mode still fail the self-test.
-     - selftest, ``vneg_clear_first_mv`` and ``vneg_clear_retest_mv``
+       the shield nodes. The false flags that followed were the simulator's (design failure
+       39), and the self-test bench runs at a chgtol of 0.1 fC.
+     - selftest, ``selftest_pass`` with both tests at every corner
    * - R20
      - Trip offset and mismatch: sigma about 15 mV at tt, systematic error 11.5 mV.
      - serious
-     - A two-stage comparator was tried and not installed (design failure 29); the first cut
-       stays.
-     - trip, ``trip_point_mismatch``; open
+     - A 6/2 um input pair in common centroid and a current-limited 0.42/2 um tail (design
+       failures 40 and 47). Tails that decide faster at ff_1v98_85c widened the spread at
+       ss_1v62_m40c (design failures 48 and 54).
+     - trip, ``trip_point_mismatch``; met at tt and ss, open at ff_1v98_85c
    * - R21
      - Well junctions were stood in by off-device drain junctions in the leaf cells.
      - serious
@@ -187,13 +191,14 @@ A case marked open has no passing run yet, and its row stands in ``signoff/pendi
    * - R22
      - The cycle bench took 13 to 14 minutes a corner; the stress includes were committed.
      - minor
-     - The stress includes are built into ``build/`` on every build.
+     - The stress includes are built into ``build/`` on every build. With five extracted
+       blocks the cycle bench takes about 20 minutes a corner.
      - CI time
    * - R23
      - Deciding every Nth period would cut the pump's capacity.
      - serious
-     - Not used yet: every period decides.
-     - none yet
+     - Not used: every period decides.
+     - none
    * - R24
      - The 0.2 pC allowance cannot include the pump's refresh.
      - minor
@@ -212,6 +217,31 @@ A case marked open has no passing run yet, and its row stands in ``signoff/pendi
    * - R27
      - Sleep entry from awake stalls at the ground step.
      - serious
-     - Open. At ss_1v62_m40c, started awake from an operating point, ``vnh`` sits 0.34 to
-       0.6 V short of ``vneg`` + VDD and neither driver shifter flips.
-     - mode bench, ``mode_entry``
+     - With the rail's headroom restored (R18), ``vnh`` is within 100 mV of ``vneg`` + VDD
+       before the entry starts, and the shifters flip.
+     - mode bench, ``mode_entry``: 1.85 periods from awake, after a 30 ns wake and after a
+       0.35 ms wake, at every corner in the clean-clone run of commit a869a86
+
+4 Found after the review
+========================
+
+The table below gives the faults found in the drawn macro after the review, with the same
+columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - The doubler takes out of ``vneg`` all that it delivers to ``vnh``, and the comparator's
+       strobe returns its share to vss, so with little leakage ``vneg`` fell with no pump cycle
+       (-0.93 mV/ms at tt_1v80_27c, 27 C) and the loop had no lower bound.
+     - serious
+     - A 0.48 pF capacitor in the rail, switched from vss to ``vneg`` once a period, returns
+       more than the strobe takes (design failures 44 and 49).
+     - standby, ``droop_mv_per_ms`` positive at every corner; cycle, ``gate_settled_low``

@@ -452,13 +452,12 @@ A 0.48 pF MIM capacitor in the rail is tied to ``vneg`` in the sample half and t
 compare half, so each period it carries about 170 fC from vss into ``vneg``, more than the
 comparator's strobe takes out of ``vneg`` through the doubler. With no pump cycle the standby
 bench (all five blocks extracted, run at commit af2afd5) now shows ``vneg`` rising by 0.95 mV/ms
-at tt_1v80_27c, 27 C, where it fell by 0.93 mV/ms, by 0.85 mV/ms at ff_1v98_85c, 85 C and by
-0.26 mV/ms at ff_1v98_85c, -40 C, the smallest margin found, so the loop holds ``vneg`` at the
+at tt_1v80_27c, 27 C, where it fell by 0.93 mV/ms, by 1.22 mV/ms at ff_1v98_85c, 85 C and by
+0.60 mV/ms at ff_1v98_85c, -40 C, the smallest margin found, so the loop holds ``vneg`` at the
 trip point at every leakage. Only about three quarters of the charge shows as a rise of
-``vneg``, because the hold capacitance on vdd follows ``vneg`` through the doubler. The
-capacitor is sized for the fast process at low temperature, where the strobe charge is largest
-(about 107 fC a period from ``vnh``) and the leakage smallest. It costs the pump about 180 pA of
-refresh at 85 C, which takes the standby ratio at tt_1v80_27c, 85 C from 0.085 to 0.108. The
+``vneg``, because the hold capacitance on vdd follows ``vneg`` through the doubler. The strobe
+draws 100 to 140 fC a decision from ``vnh`` at the three corners, and the capacitor covers that
+with margin where the leakage is smallest. It costs the pump about 180 pA of refresh at 85 C, which takes the standby ratio at tt_1v80_27c, 85 C from 0.085 to 0.108. The
 rail's own headroom moved from -50.4, -38.2 and -87.7 mV to -54.9, -42.9 and -91.3 mV (tt, ss,
 ff) on its block bench, extracted.
 
@@ -501,3 +500,28 @@ capacitors gained 17 mV at ss and halved the charge. The extra leakage of the tr
 was at most 2 pA, because the first device sets the reverse current, but a wider device needs a
 larger tub, which leaks about 0.9 pA a um2 at 85 C in the macro's junction stand-in. Nothing was
 kept.
+
+53 Start-up counted from a false flag
+=====================================
+
+With the charge return in the rail, the cycle bench at tt_1v80_27c counted one period of start-up
+instead of 29: in the second period, with ``vneg`` at -10 mV and the top plate 340 mV above the
+dummy, the resolved latch was tipped by the strobe's fall and the flag rose. The first 2 ms of
+the same deck held every decision at a chgtol of 0.1 fC, as the trip and self-test benches had
+shown (entries 12, 39 and 40), and at 1 fC, but the whole cycle run at 0.1 fC did not finish in
+40 minutes. The cycle bench now runs at 1 fC: 33 periods of start-up at tt_1v80_27c in about
+34 minutes, against 20 minutes at the default.
+
+54 Trip spread, attempt with a regular-threshold tail
+=====================================================
+
+At ff_1v98_85c the drawn comparator's two outputs sit together near 0.4 V for most of the strobe,
+which is 10 ns there in periods that follow a flag, and split only as the strobe falls, while the
+schematic decides within 7 to 10 ns and meets the row (sigma 8.6 mV). The 8 to 9 fF of drawn
+wiring on each output and p-node makes the difference. A tail whose current grows more from ss to
+ff, a regular-threshold pfet of 1/1 um (17.4 uA at ff against 9.7 uA for the 0.42/2 low-threshold
+tail, 1.0 uA at ss against 2.3 uA), decided every ff sample (-388.5 to -313.5 mV over 30 samples,
+drawn) and kept tt_1v80_27c (-383.9 to -324.3 mV), but at ss_1v62_m40c 7 of 30 samples failed
+the check strobes and the bounds reached -395.1 mV, and the self-test at ss flagged with ``vneg``
+at only -131.6 mV. It also draws 162 fC a decision from ``vnh`` at ff against about 105 fC. The
+0.42/2 low-threshold tail stays.

@@ -29,7 +29,7 @@ subcircuit in `cells/`, and the benches in `benches/` are plain ngspice decks.
 |---|---|---|---|
 | pump | `cells/pump.spice`, `layout/pump.tcl` | two-stage negative pump, transfer nfets in a deep n-well tub with its p-well on `vneg`, 1 pF stages, 53 pF stacked MIM reservoir, self-test clamp | extracted |
 | clockgen | `cells/clockgen.spice`, `layout/clockgen.tcl` | clock select, strobe and compare phases from starved single-edge delays, self-timed current-starved pump phases, two-step sleep entry | extracted |
-| rail | `cells/rail.spice`, `layout/rail.tcl` | cross-coupled doubler that makes `vnh` = `vneg` + VDD from 8.6 pF stacked MIM plates clocked by one predriver chain, non-overlapping `vneg`-domain switch phases | extracted |
+| rail | `cells/rail.spice`, `layout/rail.tcl` | cross-coupled doubler that makes `vnh` = `vneg` + VDD from 8.6 pF stacked MIM plates clocked by one predriver chain, non-overlapping `vneg`-domain switch phases, a switched 0.48 pF charge return from vss into `vneg` that bounds the loop below | extracted |
 | comparator | `cells/comparator.spice`, `layout/comparator.tcl` | flying capacitor and matched dummy, pMOS-input StrongARM with a current-limited tail and a common-centroid 6/2 um pair, output latch | extracted |
 | driver | `cells/driver.spice`, `layout/driver.tcl` | level shifters with kept shield nodes, triple-stacked inverter, MP2-MP3 clamp, ground switch | extracted |
 | footer | `cells/footer.spice` | 1000 um nfet_01v8, 200 fingers with shared drains | schematic only |
