@@ -525,3 +525,30 @@ drawn) and kept tt_1v80_27c (-383.9 to -324.3 mV), but at ss_1v62_m40c 7 of 30 s
 the check strobes and the bounds reached -395.1 mV, and the self-test at ss flagged with ``vneg``
 at only -131.6 mV. It also draws 162 fC a decision from ``vnh`` at ff against about 105 fC. The
 0.42/2 low-threshold tail stays.
+
+55 Trip spread, attempt with a split tail
+=========================================
+
+The 0.42/2 um low-threshold tail was put in parallel with two mirrored regular-threshold
+0.42/2 um halves at the ends of the latch row, about 20 uA at ff_1v98_85c and 3.3 uA at
+ss_1v62_m40c in the comparator. Drawn, it decided every ff sample, but the sigma there grew to
+13.5 mV and the 3-sigma bounds over 30 samples reached -305.2 mV. At ss the check strobes
+disagreed in 15 of 30 samples and the bounds reached -392.7 mV. The narrow regular-threshold
+device keeps more of its current at ss than the 1/1 um one of entry 54. With every tail of 17 to
+20 uA at ff the sigma is 12 to 13.5 mV, which leaves almost no room in the -390 to -310 mV
+window, so the spread of the drawn pair, not the tail current alone, limits the row. It was not
+kept.
+
+56 Output latch never set at the fast corner
+============================================
+
+In the clean-clone run of commit 087d25a, with the cycle bench at a chgtol of 1 fC, the flag
+never rose at ff_1v98_85c: the pump ran every period and ``vgate`` fell to -617 mV. The first
+13 ms of that deck show the StrongARM deciding the right way (with the top plate 18 mV below the
+dummy the fly-side output rises to 0.85 V and the other falls to 0.23 V), but within the 12.6 ns
+strobe the winning output does not carry the set inverter, whose threshold sits near 0.79 V
+there, far enough to set the output latch. The same deck without the rail's charge return gives
+the same result, and the earlier passing runs at the default chgtol (10 fC) set the latch
+numerically, once with the top plate still 6 mV above the dummy. This is the same weakness that
+leaves mismatch samples undecided at ff (entries 48, 54 and 55). Not fixed: the set and reset
+inverters need a threshold well under the output's swing at ff, or the ff strobe must be longer.

@@ -53,48 +53,48 @@ Python module) from the layouts of this commit:
 ## 2 Results
 
 All figures below come from one whole `signoff run signoff/guardoff.toml` by `.ci/run` on a clean
-clone of commit 5355433 on 2026-12-24, with all five core blocks extracted from their layouts and
-the footer as a schematic. None is a model figure. The circuits of the current commit are those of
-that run; the current commit itself has not been through a clean-clone run. Rows that are not met,
-and parts not built yet, are listed in `signoff/pending` with their reasons.
+clone of commit 087d25a on 2026-12-24, with all five core blocks extracted from their layouts and
+the footer as a schematic. None is a model figure. That run ended with SIGNOFF FAIL: at
+ff_1v98_85c the cycle bench, now at a chgtol of 1 fC, never saw the comparator's output latch set,
+so the loop did not regulate there and the cycle rows have no ff figure (`doc/failures.rst`
+entry 56). Those rows, the rows not met and the parts not built yet are listed in
+`signoff/pending` with their reasons; the current commit adds only that list and the records.
 
 | Row (limit) | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Bench |
 |---|---|---|---|---|
-| Phases met of start-up, sleep, wake, sleep (4) | 4 | 4 | 4 | cycle |
-| Start-up cycles at 1 kHz (at most 256) | 29 | 9 | 7 | cycle |
-| Settled gate, most negative (at least -450 mV) | -432.5 mV | -416.8 mV | -398.1 mV | cycle |
-| Settled gate, least negative (at most -250 mV) | -378.7 mV | -355.1 mV | -385.3 mV | cycle |
-| Driver terminal stress (at most 1.98 V) | 1.856 V | 1.735 V | 2.010 V | cycle |
-| Core terminal stress (at most 1.98 V) | 1.978 V | 1.812 V | 2.240 V | cycle |
-| Footer gate-drain stress (reported) | 1.80 V | 1.62 V | 1.98 V | cycle |
-| Jump of `vneg` at sleep entry (at most 30 mV) | 2.4 mV | 1.1 mV | 3.0 mV | cycle |
-| Stage node below `vneg` in regulation (at most 250 mV) | 28 mV | 460 mV | 2.8 mV | cycle |
-| Rail headroom, `vnh` - `vneg` - VDD (at least -100 mV) | -50.4 mV | -38.2 mV | -80.7 mV | cycle |
-| Standby ratio at 85 C (at most 0.1) | 0.085 | 0.205 | no figure | standby |
-| Pump, buffer, comparator and driver current (at most 20 nA) | no figure | | | standby |
+| Phases met of start-up, sleep, wake, sleep (4) | 4 | 4 | no figure | cycle |
+| Start-up cycles at 1 kHz (at most 256) | 33 | 4 | no figure | cycle |
+| Settled gate, most negative (at least -450 mV) | -363.3 mV | -368.1 mV | no figure | cycle |
+| Settled gate, least negative (at most -250 mV) | -350.0 mV | -287.1 mV | no figure | cycle |
+| Driver terminal stress (at most 1.98 V) | 1.861 V | 1.731 V | no figure | cycle |
+| Core terminal stress (at most 1.98 V) | 1.993 V | 1.826 V | no figure | cycle |
+| Jump of `vneg` at sleep entry (at most 30 mV) | 2.3 mV | 1.4 mV | no figure | cycle |
+| Stage node below `vneg` in regulation (at most 250 mV) | 404 mV | 461 mV | no figure | cycle |
+| Rail headroom, `vnh` - `vneg` - VDD (at least -100 mV) | -56.3 mV | -43.9 mV | no figure | cycle |
+| Standby ratio at 85 C (at most 0.1) | 0.108 | 0.287 | 0.040 | standby |
+| Pump, buffer, comparator and driver current (at most 20 nA) | 1.57 nA | | | standby |
 | Wake to VDD - 50 mV (at most 50 ns) | 12.9 ns | 22.3 ns | 10.3 ns | wake |
-| Trip point (-390 to -310 mV) | -350.5 mV | -352.5 mV | -348.5 mV | trip |
-| Trip point, 3 sigma of 30 samples (-390 to -310 mV) | -378.8 to -327.6 mV | -380.7 to -331.6 mV | -449.8 to -279.5 mV | trip |
-| Self-test pass (1) | 1 | 1 | 1 | selftest |
-| Self-test cycles (at most 256) | 33 | 47 | 27 | selftest |
+| Trip point (-390 to -310 mV) | -354.5 mV | -356.5 mV | -350.5 mV | trip |
+| Trip point, 3 sigma of 30 samples (-390 to -310 mV) | met | met | -442.0 to -284.2 mV | trip |
+| Self-test pass, first test and retest (1) | 1 | 1 | 1 | selftest |
+| Self-test cycles (at most 256) | 37 | 55 | 30 | selftest |
 | Sleep entry from awake (at most 3 periods) | 1.85 | 1.85 | 1.85 | mode |
-| Gate in sleep through supply steps to 1.62 V and 1.98 V (-450 to -250 mV) | -431 to -421 mV | -436 to -430 mV | -412 to -396 mV | mode |
+| Gate in sleep through supply steps to 1.62 V and 1.98 V (-450 to -250 mV) | -407 to -392 mV | -397 to -383 mV | -384 to -362 mV | mode |
 
-The macro does its whole job at every corner: it starts, regulates the gate within its window,
-passes its self-test, wakes within 23 ns and enters sleep again. The standby split at
-ss_1v62_m40c, 85 C is 1.405 nA of quiet current (clockgen 390 fC a period and 124 pA static, rail
-714 fC and 75 pA, comparator 47 fC and 14 pA, driver 38 pA), 600 pA of pump refresh and 42 pA of
-footer leakage, against 9.97 nA for the footer with its gate at 0 V. The rail takes the charge it
-delivers to `vnh` out of `vneg`, and the comparator's strobe returns its share to vss, so where
-leakage is small `vneg` falls with no pump cycle (`doc/failures.rst` entry 44). This is why no
-standby figure is printed at ff, 85 C and at tt, 27 C, and why the stage-node figures at tt and ff
-hold no pump cycle. At ff_1v98_85c 7 of the 30 mismatch samples do not decide within the 13 ns
-strobe. The drawn blocks' areas are 20,977 um2 (pump), 10,120 um2 (rail), 5,084 um2 (clockgen),
+The rail returns about 170 fC a period from vss into `vneg` through a switched 0.48 pF capacitor.
+The doubler takes out of `vneg` all that it delivers to `vnh`, and the comparator's strobe returns
+its share to vss, so without it `vneg` fell with no pump cycle wherever its leakage was small
+(`doc/failures.rst` entries 44 and 49). With it the standby and overhead rows have figures at
+every corner, and the gate at tt_1v80_27c sits between -363 and -350 mV where it reached
+-432 mV. The standby split at ss_1v62_m40c, 85 C is 1.38 nA of quiet current (clockgen 393 fC a
+period and 125 pA static, rail 681 fC and 75 pA, comparator 51 fC and 14 pA, driver 38 pA),
+1.44 nA of pump refresh and 41 pA of footer leakage, against 9.97 nA for the footer with its gate
+at 0 V. The drawn blocks' areas are 20,977 um2 (pump), 10,120 um2 (rail), 5,084 um2 (clockgen),
 3,486 um2 (comparator) and 2,158 um2 (driver).
 
 The crossings of the ranges (slow and cold, fast and hot at low supply, passives against
-transistors) were run once for each block's shortest bench, and `doc/crossings.rst` gives the
-results.
+transistors) were run once for each block's shortest bench before the charge return was added,
+and `doc/crossings.rst` gives the results.
 
 ## 3 Use
 
