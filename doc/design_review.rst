@@ -165,7 +165,8 @@ A case marked open has no passing run yet, and its row stands in ``signoff/pendi
        held on ``vneg`` while its bottom rose and its charge went into ``vneg``. Both plates are
        now driven from the predriver chain, and the flying and hold capacitors are 8.6 pF
        stacked MIMs, most of the hold capacitance on VDD.
-     - rail block bench and cycle, ``rail_headroom``; met at every corner
+     - rail block bench, met at every corner; cycle, ``rail_headroom``, met at tt and ss, no
+       figure at ff_1v98_85c (R29)
    * - R19
      - The retest from a regulated ``vneg`` never flagged.
      - serious
@@ -245,3 +246,13 @@ columns.
      - A 0.48 pF capacitor in the rail, switched from vss to ``vneg`` once a period, returns
        more than the strobe takes (design failures 44 and 49).
      - standby, ``droop_mv_per_ms`` positive at every corner; cycle, ``gate_settled_low``
+   * - R29
+     - With the cycle bench at a chgtol of 1 fC the output latch is never set at ff_1v98_85c:
+       the winning StrongARM output reaches about 0.85 V within the 12.6 ns strobe, the set
+       inverter does not flip, the loop never skips and ``vgate`` falls to -617 mV. The default
+       chgtol had set the latch numerically.
+     - serious
+     - Open (design failure 56): the set and reset inverters need a threshold well under the
+       output's swing at ff, or the ff strobe must be longer.
+     - cycle, ``function_corners`` and the gate rows at ff_1v98_85c, open in
+       ``signoff/pending``
