@@ -248,11 +248,11 @@ columns.
      - standby, ``droop_mv_per_ms`` positive at every corner; cycle, ``gate_settled_low``
    * - R29
      - With the cycle bench at a chgtol of 1 fC the output latch is never set at ff_1v98_85c:
-       the winning StrongARM output reaches about 0.85 V within the 12.6 ns strobe, the set
+       the winning StrongARM output is high for only a few ns within the 12.6 ns strobe, the set
        inverter does not flip, the loop never skips and ``vgate`` falls to -617 mV. The default
        chgtol had set the latch numerically.
      - serious
-     - Open (design failure 56): the set and reset inverters need a threshold well under the
-       output's swing at ff, or the ff strobe must be longer.
+     - Open (design failure 56): stronger set and reset nfets set the latch in a probe of the
+       extracted netlist, not yet drawn or run at the other corners.
      - cycle, ``function_corners`` and the gate rows at ff_1v98_85c, open in
        ``signoff/pending``

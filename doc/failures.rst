@@ -546,9 +546,11 @@ In the clean-clone run of commit 087d25a, with the cycle bench at a chgtol of 1 
 never rose at ff_1v98_85c: the pump ran every period and ``vgate`` fell to -617 mV. The first
 13 ms of that deck show the StrongARM deciding the right way (with the top plate 18 mV below the
 dummy the fly-side output rises to 0.85 V and the other falls to 0.23 V), but within the 12.6 ns
-strobe the winning output does not carry the set inverter, whose threshold sits near 0.79 V
-there, far enough to set the output latch. The same deck without the rail's charge return gives
+strobe the winning output is high for only a few ns, and the set inverter's 0.42/0.35 um nfet
+pulls set_b only from 1.98 V to 0.91 V in that time, so the output latch is not set. The same deck without the rail's charge return gives
 the same result, and the earlier passing runs at the default chgtol (10 fC) set the latch
 numerically, once with the top plate still 6 mV above the dummy. This is the same weakness that
-leaves mismatch samples undecided at ff (entries 48, 54 and 55). Not fixed: the set and reset
-inverters need a threshold well under the output's swing at ff, or the ff strobe must be longer.
+leaves mismatch samples undecided at ff (entries 48, 54 and 55). Not fixed. On the extracted
+netlist of that run, the set and reset nfets at 1/0.15 um pulled set_b to 0.10 V and set the
+latch from a top plate 7 mV below the dummy, while a weaker pMOS (L = 0.8 um) alone did not; that
+change has not been drawn or run at the other corners.
