@@ -251,13 +251,16 @@ array set track {
 array set tracks {neg,A 1  neg,B 10  neg,C 1}
 array set m3 {
     neg,vnh 24.645  neg,snb 25.765  neg,o2m 26.655  neg,g1m 28.235  neg,snr 32.105  neg,ta 33.8
-    neg,tb 35.55  neg,snbr 37.21  neg,g2m 41.085  neg,o1m 42.59  neg,sn 44.1  neg,q 51.15  neg,snbe 25.765
-    neg,vss 53.43
+    neg,tb 35.55  neg,snbr 37.21  neg,g2m 41.085  neg,o1m 42.59  neg,sn 44.1  neg,snbe 25.765
 }
 set jumper(neg,o1s) {}
 set jumper(neg,o2s) {}
 set neg_left 20.0
 set neg_right [row_plan neg $neg_left $neg_columns]
+
+# q crosses between the charge-return switches, vss over the tub ring's east side
+set m3(neg,q)   [expr {$column_x(neg,14) + 0.79}]
+set m3(neg,vss) [expr {$neg_right + 0.95}]
 row_geometry neg 2.0 0.84 0.42
 row_devices neg $neg_columns
 row_wiring neg
