@@ -58,7 +58,7 @@ the footer as a schematic. None is a model figure. That run ended with SIGNOFF F
 ff_1v98_85c the cycle bench, now at a chgtol of 1 fC, never saw the comparator's output latch set,
 so the loop did not regulate there and the cycle rows have no ff figure (`doc/failures.rst`
 entry 56). Those rows, the rows not met and the parts not built yet are listed in
-`signoff/pending` with their reasons; the current commit adds only that list and the records.
+`signoff/pending` with their reasons. The later commits change only that list, the records and the rail script's placement arithmetic, with the same GDS.
 
 | Row (limit) | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Bench |
 |---|---|---|---|---|
