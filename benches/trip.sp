@@ -11,46 +11,66 @@
 * about 60 % of that run's CPU time, so reltol stays at its default.
 .options chgtol=1e-16
 
-* supply
-Vvdd    vdd      0        {vdd}
+* supply ramp, as at power-up
+Vvdd    vdd      0        PWL(0 0 10u {vdd})
 
-* bench clock, 1 kHz with 5 ns edges through 1 kOhm, first rising edge at 0
-Vclk    clk_src  0        PULSE(0 {vdd} 0 5n 5n 499.995u 1m)
+* Bench clock, 1 kHz with 5 ns edges through 1 kOhm, a rising edge at every ms from 1 ms. Every
+* edge is a PWL corner because ngspice lost the end of a PULSE edge in some periods (10 ms at
+* ss_1v62_m40c), stepped over the strobe in 30 ns, and the decision came out of the solver.
+Vclk    clk_src  0        PWL(0 0
++         1m 0 1.000005m {vdd} 1.5m {vdd} 1.500005m 0
++         2m 0 2.000005m {vdd} 2.5m {vdd} 2.500005m 0
++         3m 0 3.000005m {vdd} 3.5m {vdd} 3.500005m 0
++         4m 0 4.000005m {vdd} 4.5m {vdd} 4.500005m 0
++         5m 0 5.000005m {vdd} 5.5m {vdd} 5.500005m 0
++         6m 0 6.000005m {vdd} 6.5m {vdd} 6.500005m 0
++         7m 0 7.000005m {vdd} 7.5m {vdd} 7.500005m 0
++         8m 0 8.000005m {vdd} 8.5m {vdd} 8.500005m 0
++         9m 0 9.000005m {vdd} 9.5m {vdd} 9.500005m 0
++         10m 0 10.000005m {vdd} 10.5m {vdd} 10.500005m 0
++         11m 0 11.000005m {vdd} 11.5m {vdd} 11.500005m 0
++         12m 0 12.000005m {vdd} 12.5m {vdd} 12.500005m 0
++         13m 0 13.000005m {vdd} 13.5m {vdd} 13.500005m 0
++         14m 0 14.000005m {vdd} 14.5m {vdd} 14.500005m 0
++         15m 0 15.000005m {vdd} 15.5m {vdd} 15.500005m 0)
 Rclk    clk_src  clk      1k
 
 * reference through 10 kOhm
 Vref    vref_src 0        0.35
 Rref    vref_src vref     10k
 
-* vneg level, stepped by the search between periods
-Vneg    vneg_src 0        DC -0.35
+* test pins and sleep through the tester's 1 kOhm
+Vtck    tck_src  0        0
+Rtck    tck_src  clk_test 1k
+Vtsl    tsl_src  0        0
+Rtsl    tsl_src  test_sel 1k
+Vtcl    tcl_src  0        0
+Rtcl    tcl_src  test_clear 1k
+Vsleep  slp_src  0        PWL(0 0 10u {vdd})
+Rsleep  slp_src  sleep    1k
+
+* vneg from 0 V to -0.35 V over 1 to 4 ms, then stepped by the search between periods. The
+* rail's hold capacitor takes vnh down with it, as in start-up. With vneg at -0.35 V from
+* power-up, the driver at ss_1v62_m40c stalled with vgate at vss and drew 11 nA from vnh, which
+* held vnh at 0.67 V.
+Vneg    vneg_src vneg_ramp DC -0.35
+Vramp   vneg_ramp 0       PWL(0 0.35 1m 0.35 4m 0)
 Rneg    vneg_src vneg     100k
-Cres    vneg     0        50p
 
-* blocks under test
-xclockgen vdd 0 clk 0 0 0 0 flag phi1 phi2 cmp strobe gnd_en neg_en clockgen
-xrail     vdd 0 vneg vnh cmp sn snb rail
-xcmp      vdd 0 vneg vnh vref sn snb strobe flag comparator
-
-* well junctions of the rail and comparator
-xrail_wells 0 vneg vnh rail_wells
-xcmp_wells  0 vneg vnh comparator_wells
-
-* loads of the pump phases, driver steps and flag pin
-Cphi1   phi1     0        1p
-Cphi2   phi2     0        1p
-Cgnd_en gnd_en   0        10f
-Cneg_en neg_en   0        10f
+* Whole macro asleep, so the pump, the driver and their wells load vnh as in use. With the
+* rail, clockgen and comparator alone vnh sat higher at ff_1v98_85c and hid a latch that never
+* set. The footer drain is on vss.
+xdut    vdd 0 0 sleep clk clk_test vref test_sel test_clear flag vneg vgate guardoff
 Cflag   flag     0        50f
 
 * The search runs as one transient that stops 20 us after each strobe, reads the latched flag and
-* sets the next level, which settles long before the compare half. Six periods at -350 mV let
-* vnh build up first. Seven trials of 1 mV resolution span -414 to -287 mV, and two last periods
-* check 1.5 mV below and above the result.
+* sets the next level, which settles long before the compare half. Six periods, the last two at
+* -350 mV, let vnh build up first. Seven trials of 1 mV resolution span -414 to -287 mV, and two
+* last periods check 1.5 mV below and above the result.
 
 .control
 set num_threads=1
-save v(vneg) v(flag)
+save v(vneg) v(flag) v(xdut.vnh) v(vdd)
 
 * search settings
 let lowest = -0.414
@@ -117,7 +137,16 @@ end
 if code eq 2^bits - 1
   let ok = 0
 end
-echo "vtrip_mv = $&vtrip_mv"
+* vnh headroom just before the last strobe
+meas tran vnh_last find v(xdut.vnh) at=$&tabove
+let vnh_headroom_mv = 1000*(vnh_last - vabove - vecmax(v(vdd)))
+
+* A trip point stands only where both check strobes agree with it.
+echo "vsearch_mv = $&vtrip_mv"
+if ok eq 1
+  echo "vtrip_mv = $&vtrip_mv"
+end
 echo "trip_flag_ok = $&ok"
+echo "vnh_headroom_mv = $&vnh_headroom_mv"
 .endc
 .end

@@ -554,3 +554,28 @@ leaves mismatch samples undecided at ff (entries 48, 54 and 55). Not fixed. On t
 netlist of that run, the set and reset nfets at 1/0.15 um pulled set_b to 0.10 V and set the
 latch from a top plate 7 mV below the dummy, while a weaker pMOS (L = 0.8 um) alone did not; that
 change has not been drawn or run at the other corners.
+
+57 Trip bench blind to the macro's loads on vnh
+===============================================
+
+The trip bench ran the clockgen, rail and comparator alone, so nothing but their own wells loaded
+``vnh``, and its trip_point row read the search result even when its own check strobes disagreed.
+At ff_1v98_85c it printed -350.5 mV with trip_flag_ok = 0. With the whole macro asleep in its
+place (``vneg`` still forced through 100 kOhm, footer drain on vss), ``vnh`` sits at 1.51 V before
+the last strobe, 55 mV short of ``vneg`` + VDD, and the search ends at its lowest code. At fixed
+levels of -382 and -420 mV the flag, once cleared, never set again: the winning output reached
+0.84 V and set_b fell only to 0.80 to 1.11 V within the 13 ns strobe (entry 56). The trip bench
+now runs the whole macro and prints ``vtrip_mv`` only where both check strobes agree.
+
+Started with ``vneg`` already at -0.35 V, the whole macro at ss_1v62_m40c stalled in sleep entry:
+``vgate`` stayed at vss and the driver drew 11 nA from ``vnh``, which held ``vnh`` at 0.67 V, so no
+decision was made. The bench now ramps the supply and takes ``vneg`` from 0 V to -0.35 V over 3 ms,
+as in start-up. A supply that collapses and returns while the reservoir holds ``vneg`` below
+ground meets the same state, and no bench covers it.
+
+In the same deck at ss_1v62_m40c the decision at 10 ms went to the fly side with the top plate
+57 mV above the dummy. The solver had stepped from the clock's rising edge straight over the
+strobe in one 30 ns step, because the end of that PULSE edge was lost as a breakpoint; a PWL with
+a repeat lost it in other periods. The bench clock is now a PWL with every edge typed out, and
+the trip point at ss is -356.5 mV. The cycle, self-test and standby benches still clock the
+macro from PULSE sources.

@@ -74,7 +74,7 @@ entry 56). Those rows, the rows not met and the parts not built yet are listed i
 | Standby ratio at 85 C (at most 0.1) | 0.108 | 0.287 | 0.040 | standby |
 | Pump, buffer, comparator and driver current (at most 20 nA) | 1.57 nA | | | standby |
 | Wake to VDD - 50 mV (at most 50 ns) | 12.9 ns | 22.3 ns | 10.3 ns | wake |
-| Trip point (-390 to -310 mV) | -354.5 mV | -356.5 mV | -350.5 mV | trip |
+| Trip point (-390 to -310 mV) | -354.5 mV | -356.5 mV | fails: no figure with the macro loading `vnh`, the flag never sets | trip |
 | Trip point, 3 sigma of 30 samples (-390 to -310 mV) | met | met | -442.0 to -284.2 mV | trip |
 | Self-test pass, first test and retest (1) | 1 | 1 | 1 | selftest |
 | Self-test cycles (at most 256) | 37 | 55 | 30 | selftest |
