@@ -76,6 +76,8 @@ tran 1u 87m 0 20u
 meas tran t_pump when v(xdut.phi2)=0.9 rise=1
 meas tran t_flag when v(flag)=0.9 rise=1 from=$&t_pump
 let startup_cycles = floor(t_flag / 1m)
+meas tran vneg_at_flag find v(vneg) at=$&t_flag
+let vneg_flag_mv = 1000 * vneg_at_flag
 let phase_startup = startup_cycles le 256
 
 * ------------------------------------------------------------------------------
@@ -139,6 +141,7 @@ let phases_met = phase_startup + phase_sleep1 + phase_wake + phase_sleep2
 
 echo "phases_met = $&phases_met"
 echo "startup_cycles = $&startup_cycles"
+echo "vneg_flag_mv = $&vneg_flag_mv"
 echo "vgate_min_mv = $&vgate_min_mv"
 echo "vgate_max_mv = $&vgate_max_mv"
 echo "driver_vmax = $&driver_vmax"

@@ -42,11 +42,12 @@ xsin    strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * tail switch
 * The tail limits the pair's current. A wide tail lifted both input gates by about 35 mV through the
 * pair's channel charge within a ns, and the decision was made while the two sampled plates were
-* still settling back from that kick at different rates: at tt the trip sat 8 mV high and the
-* decisions scattered over 20 mV around it. A slow tail keeps the kick within the bottom-plate
-* switches' settling and runs the pair at a lower overdrive, with more gain ahead of the latch.
-xtail   tail   strobe_b vnh vnh sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ current-limited, see below
+* still settling back from that kick at different rates. A slow tail keeps the kick within the
+* bottom-plate switches' settling and runs the pair at a lower overdrive, with more gain ahead of
+* the latch. Between strobes at ff_1v98_85c the tail leaks down to vss, and the first 5 ns of the
+* 13 ns strobe go into charging it and the pair, so the tail is no weaker than 0.63/2 um.
+xtail   tail   strobe_b vnh vnh sky130_fd_pr__pfet_01v8_lvt w=0.63 l=2
++ ad=0.183 as=0.183 pd=1.84 ps=1.84                                           $ current-limited, see above
 
 * input pair
 xin1    pfly   top    tail vnh sky130_fd_pr__pfet_01v8_lvt w=6 l=2
@@ -79,21 +80,22 @@ xrs4    outdummy strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ------------------------------------------------------------------------------
 
 * The outputs both rise to about Vtn before one falls back, so they pass through inverters
-* before they reach the NAND latch. The winning output rises no higher than the tail, about 1 V
-* with the inputs near vss, so a threshold at VDD/2 missed the 13 ns strobe at ff_1v98_85c once
-* the drawn wiring loaded the outputs. The long pMOS sets the threshold at 0.79 V there and
-* 0.65 V at ss_1v62_m40c, above the 0.56 V at which both outputs sit while the latch is slow
-* to resolve at -40 C.
+* before they reach the NAND latch. The winning output rises no higher than the tail, under
+* 0.9 V at ff_1v98_85c with the pump and driver on vnh, and stays above the inverter's threshold
+* for only a few ns of the 13 ns strobe. A threshold close to that swing turned the inverters'
+* own mismatch into trip offset. The long pMOS and the short low-threshold nMOS put the threshold
+* at 0.64 V there and 0.62 V at ss_1v62_m40c, above the 0.56 V at which both outputs sit while
+* the latch is slow to resolve at -40 C, and the nMOS pulls set_b or reset_b through in a ns.
 
 * set and reset inverters
 xsetp   set_b   outfly   vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.35
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ weak, threshold under the output's swing
-xsetn   set_b   outfly   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsetn   set_b   outfly   vss vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ strong, the output's load unchanged
 xresp   reset_b outdummy vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.35
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                                           $ weak, threshold under the output's swing
-xresn   reset_b outdummy vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xresn   reset_b outdummy vss vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                             $ strong, the output's load unchanged
 
 * NAND latch, hold = 1 after a set
 * In each nMOS stack the feedback device sits next to the output and the input device next to

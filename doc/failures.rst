@@ -550,10 +550,10 @@ strobe the winning output is high for only a few ns, and the set inverter's 0.42
 pulls set_b only from 1.98 V to 0.91 V in that time, so the output latch is not set. The same deck without the rail's charge return gives
 the same result, and the earlier passing runs at the default chgtol (10 fC) set the latch
 numerically, once with the top plate still 6 mV above the dummy. This is the same weakness that
-leaves mismatch samples undecided at ff (entries 48, 54 and 55). Not fixed. On the extracted
-netlist of that run, the set and reset nfets at 1/0.15 um pulled set_b to 0.10 V and set the
-latch from a top plate 7 mV below the dummy, while a weaker pMOS (L = 0.8 um) alone did not; that
-change has not been drawn or run at the other corners.
+left mismatch samples undecided at ff (entries 48, 54 and 55). On the extracted netlist of that
+run, the set and reset nfets at 1/0.15 um pulled set_b to 0.10 V and set the latch from a top plate
+7 mV below the dummy, while a weaker pMOS (L = 0.8 um) alone did not. Those nfets, now of low
+threshold, and a 0.63/2 um tail are the fix (entry 59).
 
 57 Trip bench blind to the macro's loads on vnh
 ===============================================
@@ -579,3 +579,71 @@ strobe in one 30 ns step, because the end of that PULSE edge was lost as a break
 a repeat lost it in other periods. The bench clock is now a PWL with every edge typed out, and
 the trip point at ss is -356.5 mV. The cycle, self-test and standby benches still clock the
 macro from PULSE sources.
+
+58 Decisions made by the solver
+===============================
+
+Three faults of the simulation, not of the circuit, decided comparisons in the trip bench:
+
+* At the default trtol of 7 the solver took 4 ns steps through the strobe in which a resolved
+  StrongARM, with every node still, flipped to the other side. This happened at a chgtol of
+  0.1 fC too, with or without bypass. The search of one mismatch sample at ss_1v62_m40c, which
+  finds -368.5 mV at trtol=1, ended at -371.5 mV with bypass and at -347.5 mV without. At
+  trtol=1 no decision flipped, at a chgtol of 0.1 fC or 1 fC alike, while the default chgtol at
+  trtol=1 gave nonsense. trtol=1 with 1 fC costs what 0.1 fC did.
+* The end of a PULSE clock edge, and in other periods of a PWL with a repeat, was lost as a
+  breakpoint, and the solver then stepped from the edge over the whole strobe in 30 ns.
+* A ``stop when time`` was now and then run through, so the search fell a period behind its
+  schedule, and its last trial fell where the clock had no more edges.
+
+The trip bench now runs at trtol=1 and a chgtol of 1 fC on a clock whose every edge is typed out,
+has three spare periods, reads each trial at the strobe of the period in which the run paused, and
+gives no result where a strobe has no time point above VDD/2. The false decisions of entries 39
+and 53 look the same. The cycle, self-test, standby, mode and wake benches still run on PULSE
+clocks at trtol 7.
+
+59 Decision too slow at the fast corner
+=======================================
+
+With the 1/0.15 um set and reset nfets, large steps set and cleared the flag at ff_1v98_85c, but
+inputs within about 7 mV of the trip point stayed undecided: between strobes the tail leaks down
+to 0.06 V, and the first 5 ns of the 13 ns strobe went into charging the tail and the pair, so the
+outputs split only as the strobe fell. 27 of 30 mismatch samples failed the check strobes there.
+Over 30 samples, trip bench with the whole macro:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Tail, set and reset nfets
+     - tt_1v80_27c
+     - ss_1v62_m40c
+     - ff_1v98_85c
+   * - 0.42/2, regular
+     - -384.7 to -324.9 mV
+     - -378.1 to -334.9 mV
+     - 3 of 30 decided
+   * - 0.63/2, regular
+     - -386.2 to -321.3 mV
+     - -379.4 to -332.5 mV
+     - 29 of 30 decided
+   * - 0.84/2, regular
+     - -387.7 to -318.1 mV
+     - -381.0 to -329.9 mV
+     - -389.4 to -311.1 mV
+   * - 0.42/2, low threshold
+     - -382.2 to -326.7 mV
+     - -376.0 to -335.9 mV
+     - 7 of 30 decided
+   * - 0.63/2, low threshold
+     - -384.3 to -323.1 mV
+     - -377.9 to -332.9 mV
+     - -388.5 to -315.3 mV
+
+The bounds are the mean and 3 sigma of the decided samples, from the extracted comparator with the
+devices edited in its netlist. With regular nfets the winning output, under 0.9 V at ff, crossed
+the inverters' 0.74 V threshold by little, so their own mismatch became trip offset. With the
+0.63/2 um tail the search of one sample ended undecided at -389.4 mV with regular nfets and found
+-365.4 mV with low-threshold ones, whose threshold is 0.64 V there. The low-threshold nfets and the
+0.63/2 um tail are kept.
+

@@ -176,7 +176,7 @@ set x_mid 25.5
 set rail(logic,top)    vdd
 set rail(logic,bottom) vss
 set logic_columns {
-    {{xsetp p  0.42 0.35 outfly vdd set_b}       {xsetn n 0.42 0.35 outfly vss set_b}}
+    {{xsetp p  0.42 0.35 outfly vdd set_b}       {xsetn nl 1   0.15 outfly vss set_b}}
     {{xh1p1 ph 0.42 0.15 set_b vdd hold}         {xh1n2 n 0.42 0.35 set_b vss h1}}
     {{xh1p2 ph 0.42 0.15 hold_b hold vdd}        {xh1n1 n 0.42 0.35 hold_b h1 hold}}
     {{}                                          {xh1k  n 0.42 1    hold h1 vss}}
@@ -184,7 +184,7 @@ set logic_columns {
     {{}                                          {xh2k  n 0.42 1    hold_b vss h2}}
     {{xh2p2 ph 0.42 0.15 hold vdd hold_b}        {xh2n1 n 0.42 0.35 hold hold_b h2}}
     {{xh2p1 ph 0.42 0.15 reset_b hold_b vdd}     {xh2n2 n 0.42 0.35 reset_b h2 vss}}
-    {{xresp p  0.42 0.35 outdummy reset_b vdd}   {xresn n 0.42 0.35 outdummy reset_b vss}}
+    {{xresp p  0.42 0.35 outdummy reset_b vdd}   {xresn nl 1   0.15 outdummy reset_b vss}}
     {{xfp   ph 0.84 0.15 hold_b vdd flag}        {xfn   n 0.42 0.35 hold_b vss flag}}
 }
 array set track {
@@ -201,7 +201,7 @@ array set m3 {
     logic,hold_b 28.4  logic,outdummy 29.8  logic,reset_b 31.1  logic,flag 34.1
 }
 set logic_left 18.59
-row_geometry logic 0.0 0.42 0.84
+row_geometry logic 0.0 1 0.84
 set logic_right [row_devices logic $logic_left $logic_columns]
 row_wiring logic
 set logic_rail_left 16.6
@@ -276,7 +276,7 @@ set cp_columns {
     {{}                                        {xrs3  n  0.42 0.15 strobe_b vss outfly}}
     {{xdcp1 pl 1 0.5 tie vnh vnh}              {xdcn1 nl 1 0.5 tie vss vss}}
     {{xcp1  pl 1 0.5 outdummy pfly outfly}     {xcn1  nl 1 0.5 outdummy outfly vss}}
-    {{xtail pl 0.42 2 strobe_b tail vnh}       {}}
+    {{xtail pl 0.63 2 strobe_b tail vnh}       {}}
     {{xcp2  pl 1 0.5 outfly outdummy pdummy}   {xcn2  nl 1 0.5 outfly vss outdummy}}
     {{xdcp2 pl 1 0.5 tie vnh vnh}              {xdcn2 nl 1 0.5 tie vss vss}}
     {{}                                        {xrs4  n  0.42 0.15 strobe_b outdummy vss}}
