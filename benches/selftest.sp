@@ -80,16 +80,13 @@ xco2 vdd 0 clear_b test_clear st_inv
 * The decision rests on a few mV of the 1 pF top plate. At the default chgtol (10 fC) the step
 * control never looked at the latch nodes, and a latch fully resolved within a strobe flipped to
 * the other state with no input to flip it (at counts 3 to 7 from a cleared vneg at tt_1v80_27c,
-* and at 14 at ss_1v62_m40c); reltol=1e-4 did not stop it, itl4=100 neither. At 0.1 fC, as in
-* the trip bench, every decision holds.
-.options chgtol=1e-16
+* and at 14 at ss_1v62_m40c); reltol=1e-4 did not stop it, itl4=100 neither. At trtol 7 the same
+* flip came back at 0.1 fC (a retest flagged with vneg at -179 mV at ss_1v62_m40c). The run keeps
+* the trtol of 1 that its XSPICE devices set, at a chgtol of 1 fC, as in the trip bench.
+.options chgtol=1e-15
 
 .control
 set num_threads=1
-
-* XSPICE devices make ngspice cut trtol to 1, which made this run four times longer. 7 is
-* the value that the purely analog benches run with.
-set xtrtol=7
 
 save v(test_clear) v(vdd) v(vneg) v(xdut.n1) v(xdut.n2) v(test_en) v(done) v(fin) v(fp) v(rp)
 + v(fc8) v(fc7) v(fc6) v(fc5) v(fc4) v(fc3) v(fc2) v(fc1) v(fc0)
@@ -100,8 +97,11 @@ stop when v(fin) > 0.9
 tran 5n 720u 0 20n
 
 * results from the bridged outputs
+* The run stops as fin passes 0.9 V, when the outputs that rose on the same edge are still on
+* their 100 ps ramps, so each output is read against half of that level. Against VDD/2 the
+* pass bits read 0 at ff_1v98_85c.
 let last = length(time) - 1
-let half = v(vdd)[last] / 2
+let half = 0.45
 let cycles_first = 0
 let cycles_retest = 0
 let weight = 1

@@ -599,8 +599,9 @@ Three faults of the simulation, not of the circuit, decided comparisons in the t
 The trip bench now runs at trtol=1 and a chgtol of 1 fC on a clock whose every edge is typed out,
 has three spare periods, reads each trial at the strobe of the period in which the run paused, and
 gives no result where a strobe has no time point above VDD/2. The false decisions of entries 39
-and 53 look the same. The cycle, self-test, standby, mode and wake benches still run on PULSE
-clocks at trtol 7.
+and 53 look the same. The self-test bench now runs at trtol=1 and 1 fC as well (entry 60). The
+cycle, standby, mode and wake benches still run at trtol 7, and every bench but the trip bench
+clocks the macro from PULSE sources.
 
 59 Decision too slow at the fast corner
 =======================================
@@ -646,4 +647,16 @@ the inverters' 0.74 V threshold by little, so their own mismatch became trip off
 0.63/2 um tail the search of one sample ended undecided at -389.4 mV with regular nfets and found
 -365.4 mV with low-threshold ones, whose threshold is 0.64 V there. The low-threshold nfets and the
 0.63/2 um tail are kept.
+
+60 Self-test bench after the comparator change
+==============================================
+
+With the comparator of entry 59 the self-test bench failed at two corners, from faults of its own.
+At ss_1v62_m40c the retest latched a flag after 22 cycles with ``vneg`` at -179 mV, a decided latch
+flipped by the solver at the trtol of 7 that the bench had set over its XSPICE devices' 1 (entry
+58). At ff_1v98_85c the sequencer passed both tests with 28 cycles, but the run stops as fin
+passes 0.9 V and the bench read the pass bits against VDD/2, 0.99 V, while they were still on
+their 100 ps ramps. The bench now keeps trtol=1 at a chgtol of 1 fC and reads the outputs against
+0.45 V. Both tests then pass at every corner (36, 55 and 28 cycles at tt, ss and ff), in 10, 14
+and 8 minutes against 15 to 20 before.
 
