@@ -657,6 +657,6 @@ flipped by the solver at the trtol of 7 that the bench had set over its XSPICE d
 58). At ff_1v98_85c the sequencer passed both tests with 28 cycles, but the run stops as fin
 passes 0.9 V and the bench read the pass bits against VDD/2, 0.99 V, while they were still on
 their 100 ps ramps. The bench now keeps trtol=1 at a chgtol of 1 fC and reads the outputs against
-0.45 V. Both tests then pass at every corner (36, 55 and 28 cycles at tt, ss and ff), in 10, 14
-and 8 minutes against 15 to 20 before.
+0.45 V. Both tests then pass at every corner (36, 55 and 28 cycles at tt, ss and ff), in runs
+of 10, 14 and 8 minutes, three at a time.
 
