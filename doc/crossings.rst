@@ -11,6 +11,9 @@ passives against transistors (ff devices with resistors and capacitors high, ss 
 low, both at 1.8 V and 27 C). The corners and benches are in ``crossings/guardoff.toml``, and
 ``make crossings`` runs them. The figures below come from ``make crossings`` on 2026-12-24 at
 commit 73548bc, with every block but the footer extracted from its layout (8 minutes in all).
+The trip points alone were run again on 2026-12-25 at commit 4cf3935, with the redrawn
+comparator and the trip bench that runs the whole macro, by ``signoff sim crossings/guardoff.toml
+trip`` at each crossing.
 
 2 Results
 =========
@@ -67,10 +70,10 @@ The table below gives the main figure of each bench at each crossing.
      - 814 fC
      - 803 fC
    * - Trip point (-390 to -310 mV)
-     - -356.5 mV
      - -355.5 mV
-     - -352.5 mV
-     - -356.5 mV
+     - -353.5 mV
+     - -351.5 mV
+     - -355.5 mV
    * - Wake to VDD - 50 mV (at most 50 ns)
      - 22.3 ns
      - 14.7 ns

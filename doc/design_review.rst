@@ -155,8 +155,8 @@ A case marked open has no passing run yet, and its row stands in ``signoff/pendi
      - Stack middle nodes carry a MOS load or a keeper, the delay lines were replaced and the
        comparator's latch stacks reordered. At ff_1v98_85c, where the limit equals VDD, phi1
        still overshoots VDD at start-up through the pump's stage capacitors.
-     - cycle, ``core_stress``; met at tt and ss, open at ff_1v98_85c (design failures 45
-       and 51)
+     - cycle, ``core_stress``; met at ss, open at tt_1v80_27c and ff_1v98_85c (design
+       failures 45 and 51)
    * - R18
      - The rail was 0.35 to 0.45 V short of ``vneg`` + VDD at every corner, and its top plates
        fell 0.35 V below ``vneg``.
@@ -165,23 +165,21 @@ A case marked open has no passing run yet, and its row stands in ``signoff/pendi
        held on ``vneg`` while its bottom rose and its charge went into ``vneg``. Both plates are
        now driven from the predriver chain, and the flying and hold capacitors are 8.6 pF
        stacked MIMs, most of the hold capacitance on VDD.
-     - rail block bench, met at every corner; cycle, ``rail_headroom``, met at tt and ss, no
-       figure at ff_1v98_85c (R29)
+     - rail block bench and cycle, ``rail_headroom``, met at every corner
    * - R19
      - The retest from a regulated ``vneg`` never flagged.
      - serious
      - The clamp's shifter could not flip from a ``vnh`` only 1 V above ground, so the clamp
        never cleared ``vneg``. Its input pMOS and shields are now short devices with keepers on
        the shield nodes. The false flags that followed were the simulator's (design failure
-       39), and the self-test bench runs at a chgtol of 0.1 fC.
+       39 and 58), and the self-test bench runs at trtol=1 and a chgtol of 1 fC.
      - selftest, ``selftest_pass`` with both tests at every corner
    * - R20
      - Trip offset and mismatch: sigma about 15 mV at tt, systematic error 11.5 mV.
      - serious
-     - A 6/2 um input pair in common centroid and a current-limited 0.42/2 um tail (design
-       failures 40 and 47). Tails that decide faster at ff_1v98_85c widened the spread at
-       ss_1v62_m40c (design failures 48 and 54).
-     - trip, ``trip_point_mismatch``; met at tt and ss, open at ff_1v98_85c
+     - A 6/2 um input pair in common centroid, a current-limited 0.63/2 um tail and
+       low-threshold set and reset nfets (design failures 40, 47 and 59).
+     - trip, ``trip_point_mismatch``, met at every corner
    * - R21
      - Well junctions were stood in by off-device drain junctions in the leaf cells.
      - serious
@@ -247,12 +245,8 @@ columns.
        more than the strobe takes (design failures 44 and 49).
      - standby, ``droop_mv_per_ms`` positive at every corner; cycle, ``gate_settled_low``
    * - R29
-     - With the cycle bench at a chgtol of 1 fC the output latch is never set at ff_1v98_85c:
-       the winning StrongARM output is high for only a few ns within the 12.6 ns strobe, the set
-       inverter does not flip, the loop never skips and ``vgate`` falls to -617 mV. The default
-       chgtol had set the latch numerically.
+     - At ff_1v98_85c the output latch never set with the pump and driver on ``vnh``, which the
+       trip bench left out.
      - serious
-     - Open (design failure 56): stronger set and reset nfets set the latch in a probe of the
-       extracted netlist, not yet drawn or run at the other corners.
-     - cycle, ``function_corners`` and the gate rows at ff_1v98_85c, open in
-       ``signoff/pending``
+     - Low-threshold 1/0.15 um set and reset nfets, 0.63/2 um tail (design failures 56 to 59).
+     - trip and cycle rows at ff_1v98_85c

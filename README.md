@@ -53,48 +53,53 @@ Python module) from the layouts of this commit:
 ## 2 Results
 
 All figures below come from one whole `signoff run signoff/guardoff.toml` by `.ci/run` on a clean
-clone of commit 087d25a on 2026-12-24, with all five core blocks extracted from their layouts and
-the footer as a schematic. None is a model figure. That run ended with SIGNOFF FAIL: at
-ff_1v98_85c the cycle bench, now at a chgtol of 1 fC, never saw the comparator's output latch set,
-so the loop did not regulate there and the cycle rows have no ff figure (`doc/failures.rst`
-entry 56). Those rows, the rows not met and the parts not built yet are listed in
-`signoff/pending` with their reasons. The later commits change only that list, the records and the rail script's placement arithmetic, with the same GDS.
+clone of commit a843fb5 on 2026-12-25, with all five core blocks extracted from their layouts and
+the footer as a schematic. None is a model figure. That run ended with SIGNOFF OPEN: every row it
+missed, and every part not built yet, is listed in `signoff/pending` with its reason.
 
 | Row (limit) | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Bench |
 |---|---|---|---|---|
-| Phases met of start-up, sleep, wake, sleep (4) | 4 | 4 | no figure | cycle |
-| Start-up cycles at 1 kHz (at most 256) | 33 | 4 | no figure | cycle |
-| Settled gate, most negative (at least -450 mV) | -363.3 mV | -368.1 mV | no figure | cycle |
-| Settled gate, least negative (at most -250 mV) | -350.0 mV | -287.1 mV | no figure | cycle |
-| Driver terminal stress (at most 1.98 V) | 1.861 V | 1.731 V | no figure | cycle |
-| Core terminal stress (at most 1.98 V) | 1.993 V | 1.826 V | no figure | cycle |
-| Jump of `vneg` at sleep entry (at most 30 mV) | 2.3 mV | 1.4 mV | no figure | cycle |
-| Stage node below `vneg` in regulation (at most 250 mV) | 404 mV | 461 mV | no figure | cycle |
-| Rail headroom, `vnh` - `vneg` - VDD (at least -100 mV) | -56.3 mV | -43.9 mV | no figure | cycle |
-| Standby ratio at 85 C (at most 0.1) | 0.108 | 0.287 | 0.040 | standby |
-| Pump, buffer, comparator and driver current (at most 20 nA) | 1.57 nA | | | standby |
-| Wake to VDD - 50 mV (at most 50 ns) | 12.9 ns | 22.3 ns | 10.3 ns | wake |
-| Trip point (-390 to -310 mV) | -354.5 mV | -356.5 mV | fails: no figure with the macro loading `vnh`, the flag never sets | trip |
-| Trip point, 3 sigma of 30 samples (-390 to -310 mV) | met | met | -442.0 to -284.2 mV | trip |
+| Phases met of start-up, sleep, wake, sleep (4) | 4 | 4 | 4 | cycle |
+| Start-up cycles at 1 kHz (at most 256) | no figure: the first flag came in period 3, with `vneg` at -47 mV, before `vneg` could reach the trip point | no figure: the first flag came in period 6, with `vneg` at -56 mV, before `vneg` could reach the trip point | 10 | cycle |
+| Settled gate, most negative (at least -450 mV) | -359.4 mV | -365.2 mV | -361.5 mV | cycle |
+| Settled gate, least negative (at most -250 mV) | -350.3 mV | -327.1 mV | -349.8 mV | cycle |
+| Driver terminal stress (at most 1.98 V) | 1.861 V | 1.729 V | 2.016 V, fails | cycle |
+| Core terminal stress (at most 1.98 V) | 2.029 V, fails | 1.826 V | 2.259 V, fails | cycle |
+| Jump of `vneg` at sleep entry (at most 30 mV) | 2.3 mV | 1.4 mV | 3.1 mV | cycle |
+| Stage node below `vneg` in regulation (at most 250 mV) | 113 mV | 460 mV, fails | 3.3 mV | cycle |
+| Rail headroom, `vnh` - `vneg` - VDD (at least -100 mV) | -63.4 mV | -43.1 mV | -96.2 mV | cycle |
+| Standby ratio at 85 C (at most 0.1) | 0.108, fails | 0.256, fails | 0.051 | standby |
+| Pump, buffer, comparator and driver current (at most 20 nA) | 1.53 nA | | | standby |
+| Wake to VDD - 50 mV (at most 50 ns) | 13.0 ns | 22.2 ns | 10.3 ns | wake |
+| Trip point (-390 to -310 mV) | -353.5 mV | -355.5 mV | -350.4 mV | trip |
+| Trip point, 3 sigma of 30 samples (-390 to -310 mV) | -382.7 to -319.0 mV | -377.1 to -330.2 mV | -386.5 to -310.5 mV | trip |
 | Self-test pass, first test and retest (1) | 1 | 1 | 1 | selftest |
-| Self-test cycles (at most 256) | 37 | 55 | 30 | selftest |
+| Self-test cycles (at most 256) | 36 | 55 | 28 | selftest |
 | Sleep entry from awake (at most 3 periods) | 1.85 | 1.85 | 1.85 | mode |
-| Gate in sleep through supply steps to 1.62 V and 1.98 V (-450 to -250 mV) | -407 to -392 mV | -397 to -383 mV | -384 to -362 mV | mode |
+| Gate in sleep through supply steps to 1.62 V and 1.98 V (-450 to -250 mV) | -417 to -404 mV | -404 to -384 mV | -384 to -363 mV | mode |
 
-The rail returns about 170 fC a period from vss into `vneg` through a switched 0.48 pF capacitor.
-The doubler takes out of `vneg` all that it delivers to `vnh`, and the comparator's strobe returns
-its share to vss, so without it `vneg` fell with no pump cycle wherever its leakage was small
-(`doc/failures.rst` entries 44 and 49). With it the standby and overhead rows have figures at
-every corner, and the gate at tt_1v80_27c sits between -363 and -350 mV where it reached
--432 mV. The standby split at ss_1v62_m40c, 85 C is 1.38 nA of quiet current (clockgen 393 fC a
-period and 125 pA static, rail 681 fC and 75 pA, comparator 51 fC and 14 pA, driver 38 pA),
-1.44 nA of pump refresh and 41 pA of footer leakage, against 9.97 nA for the footer with its gate
-at 0 V. The drawn blocks' areas are 20,977 um2 (pump), 10,120 um2 (rail), 5,084 um2 (clockgen),
-3,486 um2 (comparator) and 2,158 um2 (driver).
+The trip bench runs the whole macro asleep, with `vneg` forced through 100 kOhm, so that the pump
+and driver load `vnh` as in use, and it prints a trip point only where strobes 1.5 mV either side
+of the search result both decide the right way. Every one of the 30 mismatch samples decides at
+every corner. The first flags of the cycle bench at tt_1v80_27c and ss_1v62_m40c are decisions
+that no comparator makes with the top plate some 300 mV above the dummy, and the cycle bench
+still runs at a transient tolerance under which such flips were seen in the trip and self-test
+benches (`doc/failures.rst` entries 58 and 61). The start-up row is met on them, and no start-up
+time at those corners has been measured.
+
+The rail returns about 170 fC a period from vss into `vneg` through a switched 0.48 pF capacitor,
+which bounds `vneg` below while no pump cycle runs. The standby split at ss_1v62_m40c, 85 C is
+1.51 nA of quiet current (clockgen 405 fC a period and 125 pA static, rail 743 fC and 75 pA,
+comparator 85 fC and 34 pA, driver 38 pA), 1.01 nA of pump refresh and 41 pA of footer leakage,
+against 9.97 nA for the footer with its gate at 0 V. The footer is one nf=200 instance, whose
+leakage at a negative gate ngspice does not scale with the finger count, so its sleep leakage in
+these figures is understated. At ff_1v98_85c, 85 C the comparator draws 1.07 nA of static
+current, most of it through its low-threshold set and reset nfets. The drawn blocks' areas are 20,977 um2 (pump),
+10,120 um2 (rail), 5,084 um2 (clockgen), 3,486 um2 (comparator) and 2,158 um2 (driver).
 
 The crossings of the ranges (slow and cold, fast and hot at low supply, passives against
-transistors) were run once for each block's shortest bench before the charge return was added,
-and `doc/crossings.rst` gives the results.
+transistors) were run once for each block's shortest bench, and `doc/crossings.rst` gives the
+results and the commits they were run at.
 
 ## 3 Use
 
